@@ -1,0 +1,55 @@
+# Keatrip: netlists from the xschem leaf cells, the calibration logic, benches through signoff,
+# the demo and the tests.
+#   make netlists                 build/netlist/CELL.spice from xschem/CELL.sch (the kit's xschemrc)
+#   make cosim                    kt_cal for ngspice's d_cosim (build/cosim/kt_cal_cosim.so)
+#   make logic_bench              the Verilator bench of kt_cal ('failures = N')
+#   make sim BENCH=x CORNER=tt    one bench at one corner (signoff sim), while designing
+#   make demo                     one calibration and trip at the typical corner
+#   make signoff                  the whole sign-off: every row, corner, sample and planted fault
+#   make test                     the project's own checks, then the whole sign-off
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS      := kt_inswitch kt_clkbuf kt_fia kt_latch kt_trim_array kt_srlatch kt_retime_ff kt_or2
+NETDIR     := build/netlist
+XHOME      := $(CURDIR)/build/xhome
+NETLISTS   := $(CELLS:%=$(NETDIR)/%.spice)
+CONFIG     := signoff/keatrip.toml
+BENCH      ?= trim_range
+CORNER     ?= tt
+
+.PHONY: all netlists sim demo signoff test clean
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# One xschem run per cell; a private HOME with .xschem and an in-memory undo keep parallel
+# runs from failing (kit and tool notes).
+$(NETDIR)/%.spice: xschem/%.sch
+	@mkdir -p $(NETDIR) $(XHOME)/.xschem
+	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(NETDIR) $< >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+include mk/logic.mk
+
+sim: netlists cosim
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# One calibration and trip at tt: the calibrate bench on the nominal circuit (no mismatch).
+demo: netlists cosim
+	@signoff sim $(CONFIG) calibrate --corner tt --samples 0 | tee build/demo.log
+	@f=$$(ls -d build/signoff/keatrip.sim.calibrate/spec/calibrate/tt*/ | head -1); \
+	  grep -E '^(start_code|best_code|final_code|done_cycles|residual_mv|window_share|noise_mv) =' \
+	  $$f/command.log
+
+signoff: netlists cosim
+	signoff run $(CONFIG)
+
+test: netlists cosim
+	python3 tests/test_inj_top.py
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

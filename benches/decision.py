@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""decision: latch decision time at full trim, 1 mV beyond the trip point (specification row
+decision_time): each side at full trim (+K, -K), its trip point found, then the input set 1 mV above
+and 1 mV below it; the time from the CLK pin's rising edge at 50% to |LP - LN| reaching VDDA/2 in the
+judged cycle. The slowest of the four is t_dec_ns. A decision that does not form within the high
+phase, or goes the wrong way, fails the run.
+"""
+import sys
+from pathlib import Path
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+from keabench import K, PERIOD, Run, main
+
+
+def body():
+    run = Run("decision")
+    run.saves += ["xdut.lp", "xdut.ln"]
+    run.fixture()
+    run.start()
+    names = []
+    for code in (K, -K):
+        side = "p" if code > 0 else "n"
+        run.set_code(code)
+        run.search("trip_%s" % side)
+        for sign, tag in ((1, "above"), (-1, "below")):
+            name = "tdec_%s_%s" % (side, tag)
+            run.control.append("let vin = trip_%s / 1000 + %g" % (side, sign * 1e-3))
+            run.alter("vdiff", "vin")
+            run.advance(2)                       # one settling and one judged cycle
+            run.read_decision("dd")
+            want = 1 if sign > 0 else 0
+            run.control += [
+                "if dd ne %d" % want, "echo \"SEARCH_RAILED %s decided the wrong way\"" % name, "end",
+                "let t_rise = tstop - %g" % (PERIOD - 1.5e-9),   # judged cycle's CLK edge is 3.5 ns
+                "let dl = abs(v(xdut.lp) - v(xdut.ln))",
+                "meas tran %s trig v(clk) val=%.4g rise=1 from=$&t_rise targ dl val=%.4g rise=1 from=$&t_rise"
+                % (name, run.vth, run.vth),
+            ]
+            run.control.append("let %s = %s * 1e9" % (name, name))
+            run.result(name)
+            names.append(name)
+    run.run("decision time at full trim, 1 mV beyond the trip point")
+    figures = {"t_dec_ns": max(run.get(n) for n in names)}
+    figures.update({n + "_ns": run.get(n) for n in names})
+    return figures, [run]
+
+
+main(body)

@@ -1,0 +1,136 @@
+"""Input-referred noise of the comparator, estimated from .noise (architecture, Benches and methods;
+design review, finding R14). Used by the noise bench and by the calibrate bench (whose seeded input
+noise has this sigma).
+
+1. A transient of the whole macro (code 0) finds the trip point, then runs one judged cycle 0.5 mV
+   above and one 0.5 mV below it. From these: the latch trigger time t_trig (the common mode of
+   LP and LN has fallen 0.3 V below VDDA, near |Vtp|, where the cross-coupled pfets take over), the
+   FIA integration time t_int = t_trig - t(CK rises), the FIA gain at latch trigger
+   G_t = d(DP - DN)/d(VIN) at t_trig, and the operating points: the FIA's reservoir plates and
+   outputs at mid-integration (t_int / 2), and DP, DN at t_trig.
+2. .noise of the input path (1 kOhm sources, kt_inswitch, kt_fia) frozen at the mid-integration
+   point: the reservoir plates held by DC sources, DP and DN held by 0 V sources whose current
+   difference is the output (the FIA is a transconductor integrating on its load; the input-referred
+   density does not depend on that load). Integrated from 100 kHz to 1/(2 t_int), the noise
+   bandwidth of an integration over t_int.
+3. .noise of kt_latch at its trigger point (DP, DN held at their values at t_trig, LP and LN held
+   0.3 V below VDDA), referred to its inputs, integrated the same way, and referred to the
+   comparator's input through G_t (not the FIA's static gain: finding R14).
+vn = sqrt(v_fia^2 + (v_latch / G_t)^2). Noise runs use the sparse solver (kit notes: KLU breaks
+.noise).
+"""
+import math
+from pathlib import Path
+
+from keabench import PERIOD, BenchError, Run
+
+HOLD_DROP = 0.3        # V below VDDA: latch trigger
+F_LOW = 1e5            # Hz: lower end of the integration
+
+
+def transient(bench):
+    run = Run(bench)
+    core = "xdut.xcore"
+    run.saves += ["xdut.ck", "xdut.lp", "xdut.ln", core + ".dp", core + ".dn",
+                  core + ".xfia.crt", core + ".xfia.crb"]
+    run.fixture()
+    run.start()
+    run.set_code(0)
+    run.search("trip0")
+    for sign, tag in ((1, "hi"), (-1, "lo")):
+        run.control.append("let vin = trip0 / 1000 + %g" % (sign * 0.5e-3))
+        run.alter("vdiff", "vin")
+        run.advance(2)
+        run.control += [
+            "let t_rise = tstop - %g" % (PERIOD - 1.5e-9),
+            "let lcm = (v(xdut.lp) + v(xdut.ln)) / 2",
+            "let ddiff = v(%s.dp) - v(%s.dn)" % (core, core),
+            "meas tran tck_%s when v(xdut.ck)=%.4g rise=1 from=$&t_rise" % (tag, run.vth),
+            "meas tran ttrig_%s when lcm=%.4g fall=1 from=$&t_rise" % (tag, run.vdd - HOLD_DROP),
+            "meas tran dd_%s find ddiff at=$&ttrig_%s" % (tag, tag),
+            "let tmid_%s = (tck_%s + ttrig_%s) / 2" % (tag, tag, tag),
+        ]
+        for node, name in (("xfia.crt", "crt"), ("xfia.crb", "crb"), ("dp", "dpm"), ("dn", "dnm")):
+            run.control.append("meas tran %s_%s find v(%s.%s) at=$&tmid_%s" % (name, tag, core, node, tag))
+        for node, name in (("dp", "dpt"), ("dn", "dnt")):
+            run.control.append("meas tran %s_%s find v(%s.%s) at=$&ttrig_%s" % (name, tag, core, node, tag))
+        for name in ("tck", "ttrig", "dd", "crt", "crb", "dpm", "dnm", "dpt", "dnt"):
+            run.result("%s_%s" % (name, tag))
+    run.result("trip0")
+    run.run("noise estimate: trigger time, gain at trigger and operating points", tag="noise_tran")
+    r = run.results
+    op = {}
+    for name in ("tck", "ttrig", "crt", "crb", "dpm", "dnm", "dpt", "dnt"):
+        op[name] = (run.get(name + "_hi") + run.get(name + "_lo")) / 2
+    op["t_int"] = op["ttrig"] - op["tck"]
+    op["gain"] = (run.get("dd_hi") - run.get("dd_lo")) / 1e-3
+    if op["t_int"] <= 0 or op["gain"] <= 0:
+        raise BenchError("noise: no latch trigger or no FIA gain (t_int %g s, gain %g)" % (op["t_int"], op["gain"]))
+    return op, run
+
+
+def _noise_run(bench, tag, lines, out, src):
+    run = Run(bench)
+    run.transient = False
+    run.lines += [".option sparse"] + lines
+    run.control += ["noise %s %s dec 20 %g 1e11" % (out, src, F_LOW),
+                    "setplot noise1",
+                    "wrdata %s inoise_spectrum" % (tag + ".psd")]
+    run.run("noise: " + tag, tag=tag)
+    return run
+
+
+def _integrate(path, f_max):
+    rows = []
+    for line in Path(path).read_text().split("\n"):
+        parts = line.split()
+        if len(parts) >= 2:
+            try:
+                rows.append((float(parts[0]), float(parts[1])))
+            except ValueError:
+                continue
+    if len(rows) < 10:
+        raise BenchError("noise: spectrum %s has %d points" % (path, len(rows)))
+    total = 0.0
+    for (f0, s0), (f1, s1) in zip(rows, rows[1:]):
+        if f0 >= f_max:
+            break
+        f1c = min(f1, f_max)
+        total += 0.5 * (s0 * s0 + s1 * s1) * (f1c - f0)
+    return math.sqrt(total)
+
+
+def estimate(bench):
+    """Returns (vn_mv, details, runs)."""
+    op, tran = transient(bench)
+    f_max = 1.0 / (2.0 * op["t_int"])
+    fia_lines = [
+        "vdda vdda 0 {vdd}",
+        "vck ck 0 {vdd}", "vckb ckb 0 0", "vshort short 0 0",
+        "vvinn vinn_s 0 {vcm}",
+        "vdiff vinp_s vinn_s dc 0 ac 1",
+        "rinp vinp_s vinp 1k", "rinn vinn_s vinn 1k",
+        "xsw vinp vinn short inp inn vdda 0 kt_inswitch",
+        "xfia inp inn ck ckb dp dn vdda 0 kt_fia",
+        "vcrt xfia.crt 0 %.6g" % op["crt"], "vcrb xfia.crb 0 %.6g" % op["crb"],
+        "vdp dp 0 %.6g" % op["dpm"], "vdn dn 0 %.6g" % op["dnm"],
+        "hout out 0 poly(2) vdp vdn 0 1 -1",
+    ]
+    fia = _noise_run(bench, "noise_fia", fia_lines, "v(out)", "vdiff")
+    v_fia = _integrate(fia.dir / "noise_fia.psd", f_max)
+    hold = "%.6g" % (float(fia.vdd) - HOLD_DROP)
+    latch_lines = [
+        "vdda vdda 0 {vdd}",
+        "vck ck 0 {vdd}", "vckb ckb 0 0",
+        "vdpb dpb 0 %.6g" % op["dpt"], "vdnb dn 0 %.6g" % op["dnt"],
+        "vdiff dp dpb dc 0 ac 1",
+        "xl dp dn ck ckb lp ln vdda 0 kt_latch",
+        "vlp lp 0 %s" % hold, "vln ln 0 %s" % hold,
+        "hout out 0 poly(2) vlp vln 0 1 -1",
+    ]
+    latch = _noise_run(bench, "noise_latch", latch_lines, "v(out)", "vdiff")
+    v_latch = _integrate(latch.dir / "noise_latch.psd", f_max)
+    vn = math.sqrt(v_fia ** 2 + (v_latch / op["gain"]) ** 2)
+    details = {"vn_fia_mv": v_fia * 1e3, "vn_latch_in_mv": v_latch * 1e3,
+               "gain_at_trigger": op["gain"], "t_int_ns": op["t_int"] * 1e9, "f_max_mhz": f_max / 1e6}
+    return vn * 1e3, details, [tran, fia, latch]

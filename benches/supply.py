@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+"""supply: mean VDDA current at 200 MHz (specification row supply_current): full trim on one side
+(code +K), its trip point found, then the input alternating 10 mV either side of it every cycle for
+120 cycles; the mean current into VDDA over the last 100. The logic's supply is not in this bench.
+"""
+import sys
+from pathlib import Path
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+from keabench import K, PERIOD, Run, main
+
+
+def body():
+    run = Run("supply")
+    run.saves += ["vdda#branch"]
+    run.fixture()
+    run.start()
+    run.set_code(K)
+    run.search("trip")
+    run.control += ["let t_from = tstop + %g" % (20 * PERIOD), "let cyc = 0"]
+    run.control += ["while cyc lt 120",
+                    "let vin = trip / 1000 + 0.01 * (1 - 2 * (cyc - 2 * floor(cyc / 2)))"]
+    run.alter("vdiff", "vin")
+    run.advance(1)
+    run.control += ["let cyc = cyc + 1", "end",
+                    "let t_to = t_from + %g" % (100 * PERIOD),
+                    "meas tran iavg avg vdda#branch from=$&t_from to=$&t_to",
+                    "let idd = -iavg * 1e6"]
+    run.result("idd")
+    run.run("supply current, 100 cycles alternating 10 mV about the trip point at full trim")
+    return {"idd_ua": run.get("idd"), "trip_mv": run.get("trip")}, [run]
+
+
+main(body)
