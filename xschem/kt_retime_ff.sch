@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by xschem/gen/gen_periph.py (sizes in xschem/gen/sizes.py): change those, then rerun it.} -600 -240 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -600 0 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -600 40 0 0 {name=p2 lab=CKR}
 C {devices/opin.sym} -600 80 0 0 {name=p3 lab=Q}

@@ -8,7 +8,7 @@ SIGNOFF_DIR (one thread), reads the lines it echoed, and prints its figures as '
 The trip point (specification, Definitions) is found by successive approximation inside one
 transient (architecture, Benches and methods): the differential input is the DC value of the source
 vdiff (VINP = VINN + vdiff), altered while CLK is low; one settling and one judged cycle per step;
-13 steps over +/-80 mV resolve 0.0195 mV. No fresh operating point per step. A search whose bracket
+14 steps over +/-160 mV resolve 0.0195 mV. No fresh operating point per step. A search whose bracket
 ends at its limits did not find a trip point: the run fails.
 
 Anything that goes wrong (an ngspice error, a result not echoed, a railed search) raises, and the
@@ -25,8 +25,8 @@ ROOT = Path(__file__).resolve().parents[2]
 PERIOD = 5e-9            # 200 MHz
 F = 31                   # fine units a side
 K = 2 * F + 1            # largest code magnitude
-SAR_SPAN = 80e-3         # search bracket, volts either side of zero
-SAR_BITS = 13            # 160 mV / 2^13 = 0.0195 mV
+SAR_SPAN = 160e-3        # search bracket, volts either side of zero (full trim reaches ~80 mV at VINN 0.7 V)
+SAR_BITS = 14            # 320 mV / 2^14 = 0.0195 mV
 WARMUP = 8               # cycles before the first trial
 MAXSTEP = 100e-12        # largest transient step (see Run.start): 25 ps gave the same trip points to 0.01 mV
 
@@ -155,7 +155,7 @@ class Run:
                          "let step = step + 1", "end",
                          "let %s = (lo + hi) / 2 * 1000" % name,
                          "if abs(%s - %g) gt %g" % (name, center * 1000, span * 1000 - 0.5),
-                         "echo \"SEARCH_RAILED %s\"" % name, "end"]
+                         "echo \"SEARCH_RAILED %s\"" % name, "quit", "end"]
         self.result(name)
 
     def result(self, vector):

@@ -109,13 +109,22 @@ def clkbuf():
     s = Sch("kt_clkbuf")
     for k, l in (("ipin", "CLK"), ("opin", "CK"), ("opin", "CKB"), ("opin", "CKR"), ("iopin", "VDDA"), ("iopin", "VSSA")):
         s.pin(k, l)
-    s.text("kt_clkbuf: CLK -> I1 -> N1; CK = I2(N1) (two inversions); CKB = I3(I4(N1)) (three); CKR = IR(N1) (two)."
-           " I2 is sized so that its one stage into 150 fF takes as long as I4+I3 into 100 fF: CK/CKB skew < 30 ps at all corners.", -600, -160)
-    inv(s, "I1", "CLK", "N1", P["I1N"], P["I1P"], "I1 3/6: ~15 fF on the CLK pin; drives I2, I4, IR (fanout ~3.5)")
-    inv(s, "I2", "N1", "CK", P["I2N"], P["I2P"], "I2 4/14: CK (~150 fF); strong pfet for the evaluate edge, weak nfet so CK falls with CKB rising")
-    inv(s, "I4", "N1", "N2", P["I4N"], P["I4P"], "I4 3/8: first stage of the CKB path, fast (fanout ~2) so two stages match I2 alone")
-    inv(s, "I3", "N2", "CKB", P["I3N"], P["I3P"], "I3 6/15: CKB (~100 fF); CK/CKB skew -18..+23 ps over the four corners")
-    inv(s, "IR", "N1", "CKR", P["IRN"], P["IRP"], "IR 0.84/1.68: CKR, a copy of CK for the retiming flop (~15 fF)")
+    s.text("kt_clkbuf: CK = I2(I1(CLK)), two inversions; CKB = I3(TG(CLK)), an always-on transmission gate and one"
+           " inversion; CKR = IR(I1(CLK)). Both phases go through two stages, so CK/CKB skew tracks over the corners"
+           " (-16..-7 ps at tt, ss 1.62 V -40/125 C, ff 1.98 V 125 C, with the core of 24 Dec 21:39). Loads, from the"
+           " core's netlists: CK 7.5 um of gate plus two 3x3 um MIM kickback caps to DP/DN (~35 fF with ~5 fF wiring),"
+           " CKB 5 um of gate (~15 fF), CKR the flop's clock inverter (~6 fF). CLK to CK 71 ps rising at tt;"
+           " 26.5 uA at 200 MHz, loads included.", -600, -160)
+    inv(s, "I1", "CLK", "N1", P["I1N"], P["I1P"],
+        "I1 %g/%g: drives I2 and IR (~30 fF, fanout ~3); nfet strong enough for CK to rise ~70 ps after CLK, pfet so that CK falls with CKB rising" % (P["I1N"], P["I1P"]))
+    inv(s, "I2", "N1", "CK", P["I2N"], P["I2P"],
+        "I2 %g/%g: CK (~35 fF: FIA tail and charge gates, latch reset pfets, the kickback MIMs), fanout ~2.5" % (P["I2N"], P["I2P"]))
+    s.mos("n", "MN_TG", P["TGN"], 0.15, 1, "M1", "VDDA", "CLK", "VSSA",
+          "TG %g/%g, always on: stands in for I1 in the CKB path (its R_on times I3's gate ~ I1's delay), so both phases see two stages" % (P["TGN"], P["TGP"]))
+    s.mos("p", "MP_TG", P["TGP"], 0.15, 1, "M1", "VSSA", "CLK", "VDDA")
+    inv(s, "I3", "M1", "CKB", P["I3N"], P["I3P"],
+        "I3 %g/%g: CKB (~15 fF: FIA tail, charge and reset gates); pfet weak so that CKB rises with CK's slower falling edge" % (P["I3N"], P["I3P"]))
+    inv(s, "IR", "N1", "CKR", P["IRN"], P["IRP"], "IR %g/%g: CKR, in phase with CK, for the retiming flop's clock inverter (~6 fF)" % (P["IRN"], P["IRP"]))
     s.write()
 
 

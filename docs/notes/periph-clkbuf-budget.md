@@ -11,6 +11,11 @@ buffer's own share, and even that needs ~40 fF of internal switched capacitance,
 A faster sizing was tried (I1 4/8, I2 6/24, I4 4/11, I3 9/22): 103 ps at tt for 17 uA more, and the
 skew went to 38 ps at ss_hot. It was not kept.
 
-Status: open. For the lead: the clock's share of the 150 uA budget has to count the load
+Status (round one): open. For the lead: the clock's share of the 150 uA budget has to count the load
 capacitance of the core (or the core's clock loads come down); the decision-time budget should carry
 ~0.12 ns for the clock at tt, not 0.07.
+
+Status (round two): closed for the buffer. The real loads are ~35 fF on CK and ~15 fF on CKB (core of
+24 Dec 21:39), not 150/100 fF; the buffer was redesigned for them (periph-clkbuf-load-moved.md):
+71 ps CLK to CK at tt, 26.5 uA at 200 MHz including the loads (CK alone is ~13 uA of it), against
+51.5 uA for the round-one buffer on the same core.

@@ -11,3 +11,6 @@ pfet is the weaker device.
 Fix: I4 at 3/8 (fanout ~2, fast), I3 at 6/15 (stronger nfet for CKB's fall, stronger pfet for its
 rise), I2 at 4/14 (strong pfet for CK's evaluate edge, weaker nfet so that CK falls with CKB rising).
 Skew is now -18 to +23 ps over tt, ss_cold, ss_hot, ff_hot (schematic, nominal).
+
+Superseded (round two): the three-stage CKB path is gone; CKB = I3(TG(CLK)) with an always-on
+transmission gate in place of I1, so both phases pass two stages (periph-clkbuf-load-moved.md).
