@@ -9,8 +9,11 @@ FIA two-stage dynamic comparator with capacitive-load trim and window calibratio
 1.2 V original (An Accurate and Low-Complexity Offset Calibration Methodology for Dynamic
 Comparators, sections 3.1 and 3.2) to SKY130 1.8 V.
 
-This is the first cut (issue 2): every block is on transistors and works, every transistor row
-of the specification has its bench, and what is not met yet stands in `signoff/pending`.
+This is the first cut (issue 2): every block is on transistors, the whole comparator calibrates and
+trips at the typical corner at VINN 0.9 and 1.1 V, every transistor row of the specification has its
+bench and ran at every corner, and what is not met yet stands in `signoff/pending` with its figures.
+It is not yet a design that holds over corners: at VINN 0.7 V and at the slow corners the FIA does
+not serve (see Results).
 
 ## Block diagram
 
@@ -32,7 +35,52 @@ schematics in `xschem/`, netlisted by the Makefile; kt_cal is `rtl/kt_cal.sv`.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from one run of `signoff run signoff/keatrip.toml` (the whole sign-off, on
+the schematic netlists with the core's estimated wire loads) on commit 5f1fbc1, 24 Dec 2026; its
+verdict was SIGNOFF FAIL only because the pending list had not been written yet: every row it
+failed now stands in `signoff/pending` with its figures. Corners: tt 1.80 V 27 C, ss_cold 1.62 V
+-40 C, ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C; mismatch rows run 20 (trim range) or 2
+(calibration) fixed seeds, which signoff runs at the typical corner.
+
+| specification row | limit | worst (where) | other figures | bench | state |
+|---|---|---|---|---|---|
+| trim range up | >= 20 mV | 26.60 mV (tt, sample 12) | 26.60-31.54 mV over 20 samples | trim_range | met |
+| trim range down | >= 20 mV | 32.13 mV (tt, sample 2) | 32.13-37.11 mV | trim_range | met |
+| trim covers offset | >= 0 mV | 17.29 mV (tt, sample 19) | 17.29-32.49 mV | trim_range | met |
+| pre-trim offset sigma | reported | 5.90 mV (tt, 20 samples) | project target 3.0 mV | trim_range | reported, over target |
+| trim step | <= 0.8 mV | 4.18 mV (ss_hot, VINN 0.7 V) | 0.61 mV tt 1.1 V; 1.66 ff_hot 1.1 V; 3.96 ss_cold 0.7 V; no value at four corner/VINN pairs | trim_step | missed, pending |
+| decision time | <= 2.0 ns | 2.33 ns (ss_hot, 0.9 V) | 0.84 ff_hot 0.9 V; 1.26 tt 0.9 V; 1.43 ss_hot 0.7 V; 1.48 ff_hot 1.1 V; no decision at full trim at seven pairs | decision | missed, pending |
+| input-referred noise | <= 1.2 mV rms | 5.69 mV (ff_hot, 0.7 V) | 0.31 tt 1.1 V; 1.12 tt 0.9 V; 3.37 tt 0.7 V; no value ss_cold/ss_hot 1.1 V | noise | missed, pending |
+| residual offset, transistors | <= 1.5 mV | 4.38 mV (tt, 0.7 V, sample 1) | 1.88 mV tt 0.7 V sample 2; 0.01 mV both samples at 1.1 V | calibrate | missed at 0.7 V, pending |
+| CAL_DONE cycles, transistors | <= 1024 | 261 (tt, 1.1 V, sample 1) | 215-261 | calibrate | met |
+| supply current | <= 150 uA | 73.4 uA (tt) | | supply | met |
+| Verilator bench | 0 failures | 0 | F = 31 and F = 29 builds | logic_bench | met |
+| model rows, Icarus reset test, logic flow | | not built | | | pending |
+| project: input gate R_on (R2) | <= 500 Ohm | 438.6 Ohm (ss_cold) | 109.8 ff_hot | inswitch_ron | met |
+| project: hysteresis (R2) | <= 0.1 mV | 17.36 mV (ss_cold, no decision) | 0.25-0.31 mV tt, ss_hot, ff_hot | hysteresis | missed, pending |
+| project: CAL against normal mode (R12) | <= 0.2 mV | 3.93 mV (ff_hot) | 2.21 tt; 1.27 ss_hot; 0.02 ss_cold | cal_vs_normal | missed, pending |
+| project: trim polarity | >= 1 mV | 0 mV (ss_cold, no decision) | 8.14 tt; 5.61 ss_hot; 14.73 ff_hot | trim_polarity | missed at ss_cold, pending |
+
+The calibrate bench at tt (same run): both 1.1 V samples started eight codes from their best code
+(-15 to -7 in 10 moves, ended by a window count of 13; -55 to -63 in 8 moves, ended at the range
+end; its trip point at -63 reads 0.01 mV, which this cut cannot yet tell from a latch that stops
+deciding at heavy LN load, see trim_step) with 27% and 0% of windows counting 1..21; at 0.7 V the search dithered (30% and 22%) between
+codes -1 and 0, 6.9 mV apart. The first cut's main open item is the FIA, whose gain at latch
+trigger follows the input common mode (docs/notes/core-common-mode-attempts.md).
+
+Cost of the benches in that run (R13): the whole sign-off took 19 minutes on 8 cores.
+
+| bench | runs with a figure | simulated cycles | seconds per cycle |
+|---|---|---|---|
+| trim_range | 20 | 1860 | 0.91 |
+| trim_step | 4 | 1716 | 0.85 |
+| decision | 5 | 365 | 0.86 |
+| noise | 10 | 410 | 0.84 |
+| calibrate | 4 | 1633 | 1.13 |
+| supply | 1 | 157 | 0.80 |
+| hysteresis | 4 | 1268 | 0.70 |
+| cal_vs_normal | 4 | 708 | 0.78 |
+| trim_polarity | 4 | 372 | 0.77 |
 
 ## Tools this project needs
 
