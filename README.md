@@ -68,7 +68,15 @@ deciding at heavy LN load, see trim_step) with 27% and 0% of windows counting 1.
 codes -1 and 0, 6.9 mV apart. The first cut's main open item is the FIA, whose gain at latch
 trigger follows the input common mode (docs/notes/core-common-mode-attempts.md).
 
-Cost of the benches in that run (R13): the whole sign-off took 19 minutes on 8 cores.
+The design bench trim_law (code 0, an ideal capacitor of x times LP's own on LP, VINN 0.9 V), from
+the CI run of commit 4a95949 on a clean clone (the same circuits): trip-point shift at x = 1 and
+x = 3 is 12.2 and 23.6 mV at tt, 4.3 and 8.5 mV at ss_cold, 10.9 and 20.5 mV at ss_hot, 28.0 and
+50.7 mV at ff_hot; LP's own capacitance is 49-71 fF. The law's slope moves 6.5 times between
+corners, which is the trim step's spread.
+
+Cost of the benches (R13): the whole sign-off took 19 minutes on 8 cores in the run of commit
+5f1fbc1, and `.ci/run` on a clean clone of commit 4a95949 (which adds trim_law at four corners)
+took 26 minutes for `make test`, ending SIGNOFF OPEN.
 
 | bench | runs with a figure | simulated cycles | seconds per cycle |
 |---|---|---|---|
@@ -96,6 +104,11 @@ Cost of the benches in that run (R13): the whole sign-off took 19 minutes on 8 c
     make test     # the project's own checks, then the whole sign-off (what CI runs)
 
 `make sim BENCH=decision CORNER=ss_cold` runs one bench at one corner while designing.
+
+`make demo` on commit 4a95949 (tt, VINN 0.9 V, nominal circuit, seeded noise of the .noise estimate
+1.12 mV rms) printed: start code -7 (eight codes from the best code 1), accepted code 0 after 7 moves
+by a window count of 12, CAL_DONE after 192 cycles, residual offset 0.87 mV; 37.5% of its windows
+counted 1..21.
 
 ## Where things are
 
