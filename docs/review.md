@@ -3,7 +3,8 @@
 The project's own answer to each finding of the design review of the plan (Design review of the
 Keatrip plan, table of findings R1-R15) and to each case of the second review (issue "Cases from a
 second review of the plan"). Each row names the test or run that answers it, or the issue that will.
-Figures are in the README's table of results, each with the run that made it.
+Figures in this table are from the full sign-off run on commit 5f1fbc1 (24 Dec 2026), the run of the
+README's table of results, unless a row names another run.
 
 ## Findings of the design review
 
@@ -22,7 +23,7 @@ Figures are in the README's table of results, each with the run that made it.
 | R11 | cycle budget without margin | model rows (third issue); the transistor calibration prints its cycles | open (next issue) |
 | R12 | CAL-mode and normal-mode source impedances differ | own bench `cal_vs_normal` (row `cal_vs_normal`, budget 0.2 mV), on the bench top `kt_comparator_inj` | missed: 3.93 mV worst (ff_hot), 2.21 mV at tt, at full trim on LP; pending, cause not traced |
 | R13 | simulation cost | trip points searched inside one transient; every command bench prints `cycles` and `sec_per_cycle`; CI time in the README | answered |
-| R14 | latch noise referred through the static FIA gain | noise bench refers the latch's .noise through the FIA gain at latch trigger, measured in a transient (`gain_at_trigger`) | answered; the measured gain at trigger (1.4 to 10.5) is what makes the noise row miss at VINN 0.7 V |
+| R14 | latch noise referred through the static FIA gain | noise bench refers the latch's .noise through the FIA gain at latch trigger, measured in a transient (`gain_at_trigger`) | answered; the measured gain at trigger (1.4 at tt 0.7 V to 8.9 at ss_cold 0.9 V) is what makes the noise row miss at VINN 0.7 V |
 | R15 | start eight codes from a coarse-on best code lands across the fold | calibrate bench starts on the side whose path crosses no coarse boundary; prints `start_code`, `best_code`, `moves` | answered |
 
 ## Cases of the second review
