@@ -16,7 +16,7 @@ README's table of results, unless a row names another run.
 | R4 | offset drifts after calibration with temperature and supply | not built: the hold-and-drift bench is for the next issue (see also case 1 below) | open (next issue) |
 | R5 | false trip on leaving CAL mode; aborted search judging normal comparisons | SHORT = CAL_EN OR CAL_HOLD and TRIP = DEC OR BLANK in `kt_comparator`; kt_cal's CAL_HOLD, BLANK, dropped windows and no acceptance after CAL_EN fell, covered by `logic_bench` (CAL_EN dropped at every point of a window and of the cycle) | answered in logic; the transistor run of the exit is not built yet (pending) |
 | R6 | search hangs or reuses stale state; TRIM_INIT = -64 overflow | kt_cal's armed start, clearing of all state at every start, asynchronous reset, clamped TRIM_INIT; `logic_bench` cases, including TRIM_INIT = -64, -K-1, K+1, 63 (also at F = 29, where -K-1 and K+1 are real inputs); the Icarus reset test is not built yet | answered in the Verilator bench; Icarus reset test pending |
-| R7 | capacitive trim law compresses | design bench `trim_law` (ideal capacitor on LP, four corners, reported as stretch row trim_law_x1) and row trim_step | bench built; the law at tt gives 12.1 mV at x = 1 and 23.6 mV at x = 3, and full trim reaches x = 3.4, beyond the plan's x near 1 (docs/notes/core-trim-unit.md); trim_step missed, pending |
+| R7 | capacitive trim law compresses | design bench `trim_law` (ideal capacitor on LP, four corners, reported as stretch row trim_law_x1) and row trim_step | bench built; the law at tt gives 12.2 mV at x = 1 and 23.6 mV at x = 3 (CI run of commit 4a95949), and full trim reaches x = 3.4, beyond the plan's x near 1 (docs/notes/core-trim-unit.md); trim_step missed, pending |
 | R8 | coarse boundary gap | trim_step counts the forward part of both boundary steps and prints the folds; the ss_cold extracted check needs the drawn core | open (next issue) |
 | R9 | decision budget at ss_cold | row decision_time at every corner and VINN 0.7, 0.9, 1.1 V | measured: no decision at ss_cold at full trim; 1.26 ns at tt 0.9 V; pending (docs/notes/core-sscold-no-decision.md) |
 | R10 | trim switch R C rule; regular-Vt gates dead at ss_cold | lvt trim gates; trim_law and trim_step at ss_cold | open (next issue, with the drawn core) |
