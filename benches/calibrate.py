@@ -48,19 +48,20 @@ def start_code(best):
 def cosim_lines(vdd):
     """kt_cal in d_cosim: analog controls through adc bridges, its outputs through dac bridges.
     In the instance line the first node of each vector is its most significant bit (rtl/kt_cal_cosim.sv)."""
+    nb = K.bit_length() + 1                    # bits of TRIM and TRIM_INIT: 8 at K = 127
     enp = ["enp_c"] + ["enp_f%d" % j for j in range(F)]
     enn = ["enn_c"] + ["enn_f%d" % j for j in range(F)]
-    ins = ["ti%d" % b for b in range(7)] + ["dec", "cal_en", "reset", "clk"]
-    outs_low_first = ["cal_done", "cal_hold", "blank"] + ["trim%d" % b for b in range(7)] + enp + enn
+    ins = ["ti%d" % b for b in range(nb)] + ["dec", "cal_en", "reset", "clk"]
+    outs_low_first = ["cal_done", "cal_hold", "blank"] + ["trim%d" % b for b in range(nb)] + enp + enn
     lines = [
         "vreset reset 0 dc {vdd}",
         "vcal cal_en 0 dc 0",
-    ] + ["vti%d ti%d 0 dc 0" % (b, b) for b in range(7)] + [
+    ] + ["vti%d ti%d 0 dc 0" % (b, b) for b in range(nb)] + [
         ".model kt_adc adc_bridge(in_low=%.4g in_high=%.4g rise_delay=100p fall_delay=100p)" % (vdd / 2, vdd / 2),
         ".model kt_dac dac_bridge(out_low=0 out_high=%.4g out_undef=%.4g t_rise=100p t_fall=100p)" % (vdd, vdd / 2),
         "aadc [%s] [%s] kt_adc" % (" ".join(ins), " ".join(n + "_d" for n in ins)),
-        "acal [%s] [%s] kt_cal" % (" ".join(n + "_d" for n in reversed(ins[:7])) + " " +
-                                   " ".join(n + "_d" for n in ins[7:]),
+        "acal [%s] [%s] kt_cal" % (" ".join(n + "_d" for n in reversed(ins[:nb])) + " " +
+                                   " ".join(n + "_d" for n in ins[nb:]),
                                    " ".join(n + "_d" for n in reversed(outs_low_first))),
         ".model kt_cal d_cosim simulation=\"%s\" delay=100p" % COSIM,
         "adac [%s] [%s] kt_dac" % (" ".join(n + "_d" for n in outs_low_first), " ".join(outs_low_first)),

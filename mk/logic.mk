@@ -1,11 +1,3 @@
-# Calibration logic (kt_cal): the Verilator bench and the d_cosim library.
-# Included by the project Makefile, or run alone from the project root:
-#   make -f mk/logic.mk logic_bench   builds and runs the bench at F = 31 and at F = 29;
-#                                     prints one line per failed check, then
-#                                     "failures = N"; exits 0 whenever the bench ran
-#   make -f mk/logic.mk cosim         builds build/cosim/kt_cal_cosim.so for d_cosim
-# Two jobs at most; no -march flags (kit and tool notes).
-
 # Keep the including Makefile's default goal (restored at the end of this file).
 _logic_prev_goal := $(.DEFAULT_GOAL)
 
@@ -13,15 +5,16 @@ LOGIC_BUILD ?= build/logic
 COSIM_BUILD ?= build/cosim
 LOGIC_RTL   := rtl/kt_cal.sv
 LOGIC_TB    := tb/logic_bench.cpp
-LOGIC_FS    := 31 29
+LOGIC_FS    := 63 61
 VERILATOR   ?= verilator
 NGSPICE     ?= ngspice
 NGSPICE_SCRIPTS ?= $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts
 
 .PHONY: logic_bench cosim logic_bins
 
-# One bench binary per F: the full bench at F = 31 (the product) and at F = 29 (K = 59),
-# where -K-1 = -60 and K+1 = 60 are real 7-bit inputs that must clamp.
+# One bench binary per F: the full bench at F = 63 (the product) and at F = 61 (K = 123),
+# where -K-1 = -124 and K+1 = 124 are real 8-bit inputs that must clamp. Two jobs at most and
+# no -march flags (kit and tool notes).
 $(LOGIC_BUILD)/f%/logic_bench: $(LOGIC_RTL) $(LOGIC_TB) mk/logic.mk
 	@rm -rf $(LOGIC_BUILD)/f$*
 	@mkdir -p $(LOGIC_BUILD)/f$*
@@ -32,7 +25,8 @@ $(LOGIC_BUILD)/f%/logic_bench: $(LOGIC_RTL) $(LOGIC_TB) mk/logic.mk
 
 logic_bins: $(foreach f,$(LOGIC_FS),$(LOGIC_BUILD)/f$(f)/logic_bench)
 
-# The per-build "failures = n" lines are summed into the one last line.
+# logic_bench: one line per failed check of each build, then their failures summed into the
+# one last line, "failures = N"; exits 0 whenever the benches ran to their end.
 logic_bench: logic_bins
 	@total=0; \
 	for f in $(LOGIC_FS); do \
@@ -44,12 +38,13 @@ logic_bench: logic_bins
 	done; \
 	echo "failures = $$total"
 
-# d_cosim library. ngspice's vlnggen script compiles the wrapper with its verilator_shim.cpp,
-# which reads and writes port bits with int shifts (1 << i) and cannot take a port wider
-# than 64 bits (Verilator's VlWide; its header parse gives a 5-argument VL_DATA). The
-# wrapper's dout[73:0] needs both, so a copy of the installed shim is made in the build
-# folder with a width-generic bit access; vlnggen finds it first through ./src (its
-# sourcepath starts with "."). See docs/notes/logic-cosim-wide-vector.md.
+# cosim: build/cosim/kt_cal_cosim.so for d_cosim. ngspice's vlnggen script compiles the
+# wrapper with its verilator_shim.cpp, which reads and writes port bits with int shifts
+# (1 << i) and cannot take a port wider than 64 bits (Verilator's VlWide; its header parse
+# gives a 5-argument VL_DATA). The wrapper's dout[138:0] needs both, so a copy of the
+# installed shim is made in the build folder with a width-generic bit access; vlnggen finds
+# it first through ./src (its sourcepath starts with "."). See
+# docs/notes/logic-cosim-wide-vector.md.
 COSIM_SO := $(COSIM_BUILD)/kt_cal_cosim.so
 cosim: $(COSIM_SO)
 

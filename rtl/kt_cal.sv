@@ -1,74 +1,32 @@
-// kt_cal: calibration logic of the Keatrip trip comparator.
-//
-// A window-counting search for the latch trim code k (signed, -K..K, K = 2F+1), the code's
-// decode onto the two trim arrays, and the exit from calibration mode (CAL_HOLD, BLANK).
-// Rules (architecture.md, "Calibration search"; design-review.md R5, R6):
-//   - RESET: asynchronous assert, synchronous release (two flops on the rising edge). While
-//     the internal reset is high, the code loads TRIM_INIT, clamped to +/-K: taken at each
-//     rising edge, on TRIM and the enables from the falling edge after it.
-//   - CAL_EN is asynchronous and goes through a two-flop synchroniser (cal_sync). A search
-//     starts at a rising edge where reset is released, cal_sync is high and the search is
-//     armed; reset and cal_sync low arm it, a start disarms it. A start clears CAL_DONE,
-//     the settle, discard and window counters, the reversal count, the last direction and
-//     the stored count, and starts from the current code.
-//   - DEC is sampled on rising edges: the decision of the evaluation in the previous
-//     cycle. After a start, the sample at the start edge and the next SETTLE samples are
-//     discarded; then windows of WINDOW counted samples (the count is the number of ones).
-//   - After a window: count in ACCEPT_LO..ACCEPT_HI: accept. Otherwise one code toward the
-//     majority (more ones than WINDOW/2: k+1, fewer: k-1). The sample after a move belongs
-//     to the old code and is discarded (a step costs WINDOW+1 cycles). A move opposite to
-//     the previous one is a reversal; at the second reversal the code of the last two whose
-//     count is nearer WINDOW/2 is accepted (a tie keeps the smaller |k|). At +/-K with the
-//     majority pointing outward, the end code is accepted.
-//   - cal_sync low stops the search at once: the unfinished window is dropped, the code is
-//     held, CAL_DONE stays 0 if it was 0. No acceptance is taken at a rising edge that sees
-//     cal_sync low. CAL_DONE stays 1 until reset or the next start.
-//   - TRIM, the enables, CAL_DONE and CAL_HOLD change on falling edges only, straight from
-//     flops, so the trim switches move while the comparator resets (RESET also clears
-//     CAL_DONE and CAL_HOLD at once). Codes are static registers. BLANK rises with CAL_EN
-//     or RESET at once and falls on a falling edge.
-//   - CAL_HOLD = cal_sync taken on a falling edge: it falls at the first falling edge after
-//     the synchronised CAL_EN is low (the macro shorts its inputs on CAL_EN OR CAL_HOLD).
-//   - BLANK = CAL_EN OR CAL_HOLD OR cal_seen OR blank_q. blank_q is CAL_HOLD (and cal_seen)
-//     delayed by one falling edge, so BLANK falls at the falling edge after the one that
-//     opens the short: the edge that retimes the first decision made on the real inputs.
-//     cal_seen is set asynchronously by CAL_EN and cleared by a falling edge that sees
-//     CAL_EN low: it keeps BLANK high after a CAL_EN pulse too short for the synchroniser.
-//     BLANK is high during reset (fail-safe: TRIP = DEC OR BLANK is 1).
-//   - Decode: m = |k|; m <= F: coarse off, fine units 0..m-1 on; m > F: coarse on, fine
-//     units 0..m-F-2 on. k > 0 drives the ENP side (LP, raises the trip point), k < 0 the ENN
-//     side; the other side is all zero.
+// kt_cal: the calibration search, trim decode and calibration exit of the Keatrip comparator.
 module kt_cal #(
-  parameter int F         = 31,      // fine units per side
+  parameter int F         = 63,      // fine units per side
   parameter int WINDOW    = 22,      // counted comparisons per window
   parameter int ACCEPT_LO = 9,       // accept when ACCEPT_LO <= count <= ACCEPT_HI
   parameter int ACCEPT_HI = 13,
-  parameter int SETTLE    = 4        // comparisons discarded after a start
+  parameter int SETTLE    = 4,       // comparisons discarded after a start
+  localparam int KW       = $clog2(2 * F + 2) + 1    // code bits: -K..K, K = 2F+1
 ) (
-  input  logic         CLK,
-  input  logic         RESET,
-  input  logic         CAL_EN,
-  input  logic         DEC,
-  input  logic [6:0]   TRIM_INIT,
-  output logic         CAL_DONE,
-  output logic [6:0]   TRIM,
-  output logic         CAL_HOLD,
-  output logic         BLANK,
-  output logic         ENP_C,
-  output logic [F-1:0] ENP_F,
-  output logic         ENN_C,
-  output logic [F-1:0] ENN_F
+  input  logic          CLK,
+  input  logic          RESET,
+  input  logic          CAL_EN,
+  input  logic          DEC,
+  input  logic [KW-1:0] TRIM_INIT,
+  output logic          CAL_DONE,
+  output logic [KW-1:0] TRIM,
+  output logic          CAL_HOLD,
+  output logic          BLANK,
+  output logic          ENP_C,
+  output logic [F-1:0]  ENP_F,
+  output logic          ENN_C,
+  output logic [F-1:0]  ENN_F
 );
   localparam int K      = 2 * F + 1;      // largest |k|
   localparam int CENTER = WINDOW / 2;     // 11: a balanced window
   localparam int CW     = $clog2(WINDOW + 1);
   localparam int SW     = (SETTLE > 0) ? $clog2(SETTLE + 1) : 1;
 
-  initial begin
-    if (K > 63) $error("kt_cal: K = 2F+1 must fit a 7-bit signed code (F <= 31)");
-  end
-
-  // ---------------------------------------------------------------- reset and CAL_EN
+  // ---------------------------------------------------------------- RESET AND CAL_EN
   logic rst_s1, rst;                       // rst: asynchronous assert, synchronous release
   always_ff @(posedge CLK or posedge RESET)
     if (RESET) {rst, rst_s1} <= 2'b11;
@@ -82,7 +40,7 @@ module kt_cal #(
     if (rst) {cal_sync, cal_s1} <= 2'b00;
     else     {cal_sync, cal_s1} <= {cal_s1, CAL_EN};
 
-  // ---------------------------------------------------------------- code and its decode
+  // ---------------------------------------------------------------- CODE AND ITS DECODE
   // The code k and its decoded enables live in rising-edge registers (k_s, en_s); the
   // outputs TRIM and EN* are plain copies of them taken on every falling edge (code, en_q).
   // So TRIM and every enable change only at a falling edge and come straight from a flop,
@@ -95,16 +53,16 @@ module kt_cal #(
   // registers without an asynchronous clear: RESET must leave TRIM_INIT in them, not 0.
   localparam int EW = 2 * F + 2;           // {ENN_F, ENN_C, ENP_F, ENP_C}
 
-  function automatic logic [EW-1:0] decode(input logic signed [6:0] k);
-    logic [6:0]   m, nf;
-    logic         coarse;
-    logic [F-1:0] fine;
-    m      = k[6] ? 7'(-k) : 7'(k);        // |k|
-    coarse = (m > 7'(F));
-    nf     = coarse ? (m - 7'(F) - 7'd1) : m;
-    for (int i = 0; i < F; i++) fine[i] = (7'(i) < nf);   // units on in index order
-    if (k[6]) return {fine, coarse, {F{1'b0}}, 1'b0};     // k < 0: LN side
-    else      return {{F{1'b0}}, 1'b0, fine, coarse};     // k >= 0: LP side (all 0 at k = 0)
+  function automatic logic [EW-1:0] decode(input logic signed [KW-1:0] k);
+    logic [KW-1:0] m, nf;
+    logic          coarse;
+    logic [F-1:0]  fine;
+    m      = k[KW-1] ? KW'(-k) : KW'(k);   // |k|
+    coarse = (m > KW'(F));
+    nf     = coarse ? (m - KW'(F) - KW'(1)) : m;
+    for (int i = 0; i < F; i++) fine[i] = (KW'(i) < nf);  // units on in index order
+    if (k[KW-1]) return {fine, coarse, {F{1'b0}}, 1'b0};  // k < 0: LN side
+    else         return {{F{1'b0}}, 1'b0, fine, coarse};  // k >= 0: LP side (all 0 at k = 0)
   endfunction
 
   // One side {fine[F-1:0], coarse} one unit up or down in |k|; top: m = F (up) or F+1 (down).
@@ -118,25 +76,25 @@ module kt_cal #(
   endfunction
   /* verilator lint_on UNUSEDSIGNAL */
 
-  logic signed [6:0] init_clamped, k_s, k_up, k_dn, code;
-  logic [EW-1:0]     en_init, en_up, en_dn, en_s, en_q;
-  logic              step_up, step_dn;     // the search moves the code at this rising edge
+  logic signed [KW-1:0] init_clamped, k_s, k_up, k_dn, code;
+  logic [EW-1:0]        en_init, en_up, en_dn, en_s, en_q;
+  logic                 step_up, step_dn;  // the search moves the code at this rising edge
 
   always_comb begin
-    if      (int'($signed(TRIM_INIT)) >  K) init_clamped = 7'(K);
-    else if (int'($signed(TRIM_INIT)) < -K) init_clamped = 7'(-K);
+    if      (int'($signed(TRIM_INIT)) >  K) init_clamped = KW'(K);
+    else if (int'($signed(TRIM_INIT)) < -K) init_clamped = KW'(-K);
     else                                    init_clamped = $signed(TRIM_INIT);
-    k_up    = k_s + 7'sd1;
-    k_dn    = k_s - 7'sd1;
+    k_up    = k_s + KW'(1);
+    k_dn    = k_s - KW'(1);
     en_init = decode(init_clamped);
     // k+1: from k >= 0 the P side grows; from k < 0 the N side shrinks
     // k-1: from k > 0 the P side shrinks; from k <= 0 the N side grows
     en_up = en_s;
     en_dn = en_s;
-    if (!k_s[6]) en_up[F:0]      = side_up(en_s[F:0], k_s == 7'(F));
-    else         en_up[EW-1:F+1] = side_dn(en_s[EW-1:F+1], k_s == 7'(-(F + 1)));
-    if (!k_s[6] && k_s != 7'sd0) en_dn[F:0]      = side_dn(en_s[F:0], k_s == 7'(F + 1));
-    else                         en_dn[EW-1:F+1] = side_up(en_s[EW-1:F+1], k_s == 7'(-F));
+    if (!k_s[KW-1]) en_up[F:0]      = side_up(en_s[F:0], k_s == KW'(F));
+    else            en_up[EW-1:F+1] = side_dn(en_s[EW-1:F+1], k_s == KW'(-(F + 1)));
+    if (!k_s[KW-1] && k_s != '0) en_dn[F:0]      = side_dn(en_s[F:0], k_s == KW'(F + 1));
+    else                         en_dn[EW-1:F+1] = side_up(en_s[EW-1:F+1], k_s == KW'(-F));
   end
 
   always_ff @(posedge CLK)
@@ -150,7 +108,7 @@ module kt_cal #(
   end
   /* verilator lint_on SYNCASYNCNET */
 
-  // ---------------------------------------------------------------- search (rising edge)
+  // ---------------------------------------------------------------- SEARCH (RISING EDGE)
   typedef enum logic [1:0] {DIR_NONE = 2'd0, DIR_UP = 2'd1, DIR_DN = 2'd2} dir_t;
 
   logic          armed, active, done_r;    // done_r: CAL_DONE as decided on the rising edge
@@ -178,7 +136,7 @@ module kt_cal #(
     in_band    = DEC ? (ones >= CW'(ACCEPT_LO - 1)) && (ones <= CW'(ACCEPT_HI - 1))
                      : (ones >= CW'(ACCEPT_LO))     && (ones <= CW'(ACCEPT_HI));
     more       = DEC ? (ones >= CW'(CENTER)) : (ones > CW'(CENTER));   // ones_now > CENTER
-    at_end_out = more ? (k_s == 7'(K)) : (k_s == 7'(-K));
+    at_end_out = more ? (k_s == KW'(K)) : (k_s == KW'(-K));
     reversal   = (last_dir != DIR_NONE) && ((last_dir == DIR_UP) != more);
     second_rev = reversal && rev1;
     // At a reversal both counts are outside the band, on opposite sides of CENTER, so the
@@ -190,7 +148,7 @@ module kt_cal #(
     sum_gt     = !sum_lt && !sum_eq;
     // The previous code is where the last move came from, one step toward the majority now;
     // its |k| is the smaller when that step goes toward 0 (from 0 both ways lead away).
-    back_smaller = more ? k_s[6] : (k_s != 7'sd0 && !k_s[6]);
+    back_smaller = more ? k_s[KW-1] : (k_s != '0 && !k_s[KW-1]);
     back_better  = (more ? sum_gt : sum_lt) || (sum_eq && back_smaller);
     // a move: one code toward the majority, or back to the nearer code at the second reversal
     move       = judge && !in_band && !at_end_out && (!second_rev || back_better);
@@ -234,7 +192,7 @@ module kt_cal #(
       end
     end
 
-  // ---------------------------------------------------------------- falling-edge outputs
+  // ---------------------------------------------------------------- FALLING-EDGE OUTPUTS
   logic hold_q, blank_q, done_q, cal_seen;
   always_ff @(negedge CLK or posedge CAL_EN)   // set by CAL_EN at once, cleared by an edge
     if (CAL_EN) cal_seen <= 1'b1;

@@ -1,22 +1,3 @@
-// logic_bench: Verilator bench of kt_cal, the Keatrip calibration logic.
-//
-// Time runs in NPH phases per 5 ns cycle: the rising edge of CLK opens phase 0, the falling
-// edge opens phase NPH/2. Asynchronous inputs (RESET, CAL_EN, TRIM_INIT) change after the
-// edge of the phase they are scheduled in, so every point of a cycle is reachable and no
-// change coincides with an edge. A comparator model stands in for the macro: it evaluates
-// while CLK is high with the code on TRIM, and its decision appears on DEC at the falling
-// edge (the retiming flop). Shorted inputs (CAL_EN OR CAL_HOLD) give a differential input
-// of 0, so DEC = 1 when noise exceeds the trip point of the code; an evaluation during which
-// the short changed gives a random bit.
-//
-// Two kinds of check:
-//   - directed groups, whose expected values are written from the rules of the
-//     specification (architecture.md "Calibration search", R5, R6), with scripted DEC;
-//   - random groups, where a reference model of the same rules (class Ref) runs beside the
-//     design and every output is compared at every phase, with a comparator of
-//     programmable offset and seeded noise.
-// One line per failed check; the last line is "failures = N". The exit code is 0 when the
-// bench ran to its end, whatever N.
 #include <cmath>
 #include <cstdarg>
 #include <cstdint>
@@ -31,14 +12,23 @@
 #include "verilated.h"
 
 #ifndef KT_F
-#define KT_F 31
+#define KT_F 63
 #endif
 
-static const int F = KT_F;       // fine units per side (the build's parameter)
-static const int K = 2 * F + 1;  // largest |k|
+static constexpr int bits_of(int v) { return v == 0 ? 0 : 1 + bits_of(v >> 1); }
+
+static const int F = KT_F;                 // fine units per side (the build's parameter)
+static const int K = 2 * F + 1;            // largest |k|
+static const int CB = bits_of(K) + 1;      // bits of TRIM and TRIM_INIT (two's complement)
+static const int CMASK = (1 << CB) - 1;
+static const int CMIN = -(1 << (CB - 1)), CMAX = (1 << (CB - 1)) - 1;  // every TRIM_INIT
 static const int WIN = 22, LO = 9, HI = 13, SETTLE = 4, CENTER = WIN / 2;
-static const int NPH = 10;       // phases per cycle
-static const int NEG = NPH / 2;  // phase of the falling edge
+// Time runs in NPH phases per 5 ns cycle: the rising edge of CLK opens phase 0, the falling
+// edge opens phase NPH/2. Asynchronous inputs (RESET, CAL_EN, TRIM_INIT) change after the
+// edge of the phase they are scheduled in, so every point of a cycle is reachable and no
+// change coincides with an edge.
+static const int NPH = 10;                 // phases per cycle
+static const int NEG = NPH / 2;            // phase of the falling edge
 
 // ------------------------------------------------------------------ check bookkeeping
 struct Group {
@@ -89,20 +79,22 @@ struct Rng {  // splitmix64: the same sequence on every compiler
 };
 
 // ------------------------------------------------------------------ the rules, written out
-static int clamp_init(int v7) {  // TRIM_INIT (7-bit two's complement) clamped to +/-K
-  int v = (v7 & 64) ? v7 - 128 : v7;
+static int sx(int v) { v &= CMASK; return v > CMAX ? v - (1 << CB) : v; }  // CB-bit signed
+
+static int clamp_init(int bits) {  // TRIM_INIT (CB-bit two's complement) clamped to +/-K
+  int v = sx(bits);
   return v > K ? K : (v < -K ? -K : v);
 }
 
 struct Enables {
   bool pc, nc;
-  uint32_t pf, nf;
+  uint64_t pf, nf;
 };
 static Enables decode(int k) {  // m = |k|: m <= F: m fine units; m > F: coarse and m-F-1
   int m = k < 0 ? -k : k;
   bool coarse = m > F;
   int nfine = coarse ? m - F - 1 : m;
-  uint32_t fine = nfine >= 32 ? 0xFFFFFFFFu : ((1u << nfine) - 1u);
+  uint64_t fine = nfine >= 64 ? ~0ull : ((1ull << nfine) - 1ull);
   Enables e{false, false, 0, 0};
   if (k > 0) { e.pc = coarse; e.pf = fine; }
   if (k < 0) { e.nc = coarse; e.nf = fine; }
@@ -186,11 +178,9 @@ struct Ref {
 struct Sample {
   int trim;
   bool done, hold, blank, enp_c, enn_c;
-  uint32_t enp_f, enn_f;
+  uint64_t enp_f, enn_f;
   bool dec, dec_clean;
 };
-
-static int s7(int v) { return (v & 64) ? v - 128 : v; }
 
 struct Sim {
   std::unique_ptr<VerilatedContext> ctx;
@@ -202,7 +192,11 @@ struct Sim {
   int ph = 0;
   bool RESET = false, CAL_EN = false, DEC = false;
   int TRIM_INIT = 0;
-  // comparator model
+  // A comparator model stands in for the macro: it evaluates while CLK is high with the code
+  // on TRIM, and its decision appears on DEC at the falling edge (the retiming flop). Shorted
+  // inputs (CAL_EN OR CAL_HOLD) give a differential input of 0, so DEC = 1 when noise
+  // exceeds the trip point of the code; an evaluation during which the short changed gives a
+  // random bit. Directed groups script DEC instead.
   bool scripted = true;
   std::function<int(long)> script = [](long) { return 0; };  // DEC for rising edge P_e
   std::vector<double> trip;                                   // trip point per code, mV
@@ -231,7 +225,7 @@ struct Sim {
   }
   bool shorted() const { return CAL_EN || d->CAL_HOLD; }
   void apply() {  // push asynchronous inputs
-    d->RESET = RESET; d->CAL_EN = CAL_EN; d->TRIM_INIT = TRIM_INIT & 127;
+    d->RESET = RESET; d->CAL_EN = CAL_EN; d->TRIM_INIT = TRIM_INIT & CMASK;
     d->eval();
     r.async(RESET, CAL_EN);
   }
@@ -250,13 +244,13 @@ struct Sim {
     ph = (ph + 1) % NPH;
     if (ph == 0) pe++;
     if (ph == 0) {  // rising edge: DEC sampled; a new evaluation begins
-      if (use_ref) r.posedge(RESET, CAL_EN, DEC, TRIM_INIT & 127);
+      if (use_ref) r.posedge(RESET, CAL_EN, DEC, TRIM_INIT & CMASK);
       d->CLK = 1;
       d->eval();
       ev_any = ev_all = shorted();
     } else if (ph == NEG) {  // falling edge: code moves; the decision is retimed onto DEC
       if (use_ref) r.negedge(CAL_EN);
-      int code = s7(d->TRIM);
+      int code = sx(d->TRIM);
       d->CLK = 0;
       d->eval();
       int dv = scripted ? script(pe + 1) : decide(code);
@@ -273,7 +267,7 @@ struct Sim {
   }
   void record() {
     Sample s;
-    s.trim = s7(d->TRIM);
+    s.trim = sx(d->TRIM);
     s.done = d->CAL_DONE; s.hold = d->CAL_HOLD; s.blank = d->BLANK;
     s.enp_c = d->ENP_C; s.enn_c = d->ENN_C; s.enp_f = d->ENP_F; s.enn_f = d->ENN_F;
     s.dec = DEC; s.dec_clean = dec_clean;
@@ -335,7 +329,7 @@ static const int LAT_START = 3, LAT_STOP = 2, LAT_RESET_START = 5;
 static std::unique_ptr<Sim> start_case(const std::string &g, const std::string &n, int k0, long c_en = 8,
                                        int p_en = 2, uint64_t seed = 1) {
   std::unique_ptr<Sim> s(new Sim(g, n, seed));
-  s->TRIM_INIT = k0 & 127;
+  s->TRIM_INIT = k0 & CMASK;
   s->apply();
   s->set_reset(3, 3, false);
   s->set_cal(c_en, p_en, true);
@@ -348,12 +342,14 @@ static int window_bit(int n, int i) {  // i in 0..WIN-1
 }
 
 // ------------------------------------------------------------------ directed groups
+// Expected values written from the rules (architecture.md "Calibration search", design
+// review R5, R6), with scripted DEC.
 static void g_decode_and_clamp() {
   // Every code through TRIM_INIT, the enables at every m, and the clamp of TRIM_INIT.
-  for (int v = -64; v <= 63; v++) {
+  for (int v = CMIN; v <= CMAX; v++) {
     Sim s("decode_clamp", "TRIM_INIT=" + std::to_string(v), 1);
     s.use_ref = true;
-    s.TRIM_INIT = v & 127;
+    s.TRIM_INIT = v & CMASK;
     s.apply();
     const Sample &a = s.at_s(2, 2);
     int want = v > K ? K : (v < -K ? -K : v);
@@ -362,8 +358,8 @@ static void g_decode_and_clamp() {
     int m = std::abs(want);
     bool coarse = m > F;
     int nfine = coarse ? m - F - 1 : m;
-    uint32_t fine = a.trim > 0 ? a.enp_f : a.enn_f;
-    int count = __builtin_popcount(fine);
+    uint64_t fine = a.trim > 0 ? a.enp_f : a.enn_f;
+    int count = __builtin_popcountll(fine);
     check("decode_clamp", count == nfine && fine == e.pf + e.nf, "k=%d: %d fine units on, expected %d in index order", want, count, nfine);
     check("decode_clamp", (want > 0 ? a.enp_c : a.enn_c) == coarse && !(want > 0 ? a.enn_c : a.enp_c),
           "k=%d: coarse enables P %d N %d", want, a.enp_c, a.enn_c);
@@ -371,12 +367,15 @@ static void g_decode_and_clamp() {
           "k=%d: the other side is not all zero", want);
     s.finish();
   }
-  // The named clamp cases of R6: -64, -K-1, K+1 (when it fits 7 bits) and 63.
-  std::vector<int> named = {-64, -K - 1, 63};
-  if (K + 1 <= 63) named.push_back(K + 1);
+  // The named clamp cases of R6: the most negative input, -K-1, K+1 and the most positive
+  // input, each once (at F = 63, -K-1 is the most negative and K+1 does not fit CB bits).
+  std::vector<int> named = {CMIN};
+  if (-K - 1 != CMIN) named.push_back(-K - 1);
+  if (K + 1 <= CMAX) named.push_back(K + 1);
+  named.push_back(CMAX);
   for (int v : named) {
     Sim s("clamp_named", "TRIM_INIT=" + std::to_string(v), 1);
-    s.TRIM_INIT = v & 127;
+    s.TRIM_INIT = v & CMASK;
     s.apply();
     int want = v > K ? K : (v < -K ? -K : v);
     // taken at the rising edge P1 while RESET is high, on TRIM from the falling edge N1
@@ -385,10 +384,10 @@ static void g_decode_and_clamp() {
     check("clamp_named", a.trim == want, "TRIM_INIT %d gives TRIM %d at N1, expected %d", v, a.trim, want);
     // a new TRIM_INIT while RESET is high, set after P2: taken at P3, on TRIM from N3
     int v2 = (v < 0) ? 5 : -5;
-    s.set_init(2, 1, v2 & 127);
+    s.set_init(2, 1, v2 & CMASK);
     check("clamp_named", s.at_s(3, NEG - 1).trim == want, "TRIM moved before N3 after TRIM_INIT changed");
     check("clamp_named", s.at_s(3, NEG).trim == v2, "TRIM %d at N3, expected %d", s.at_s(3, NEG).trim, v2);
-    s.set_init(4, 1, v & 127);
+    s.set_init(4, 1, v & CMASK);
     check("clamp_named", s.at_s(5, NEG).trim == want, "TRIM_INIT %d back: TRIM %d, expected %d", v, s.at_s(5, NEG).trim, want);
     s.finish();
   }
@@ -805,7 +804,7 @@ static void g_reset() {
     long S = 8 + LAT_START, W = S + SETTLE + WIN;
     s->script = [=](long e) { return (e > S + SETTLE && e <= W) ? window_bit(11, (int)(e - S - SETTLE - 1)) : 1; };
     long c = W + 4;
-    s->set_init(c - 1, 1, (-17) & 127);
+    s->set_init(c - 1, 1, (-17) & CMASK);
     s->set_reset(c, p, true);
     const Sample &before = s->at_s(c, p == 0 ? 0 : p - 1);
     (void)before;
@@ -863,8 +862,8 @@ static void g_random(int ncases) {
     }
     s->sigma = std::vector<double>{0.05, 0.3, 0.6, 1.2, 3.0}[rr.range(0, 4)];
     s->vin = (rr.uni() * 2 - 1) * 40;
-    int k0 = rr.range(-64, 63);
-    s->TRIM_INIT = k0 & 127; s->apply();
+    int k0 = rr.range(CMIN, CMAX);
+    s->TRIM_INIT = k0 & CMASK; s->apply();
     long rel = rr.range(2, 6);
     s->set_reset(rel, rr.range(0, NPH - 1), false);
     long on = rel + rr.range(-3, 8);
@@ -881,7 +880,7 @@ static void g_random(int ncases) {
         s->set_cal(t, rr.range(0, NPH - 1), true);
       } else if (kind < 8) {  // reset pulse
         s->set_reset(t, rr.range(0, NPH - 1), true);
-        if (rr.range(0, 1)) s->set_init(t, NPH - 1, rr.range(-64, 63) & 127);
+        if (rr.range(0, 1)) s->set_init(t, NPH - 1, rr.range(CMIN, CMAX) & CMASK);
         t += rr.range(1, 5);
         s->set_reset(t, rr.range(0, NPH - 1), false);
       } else {  // a short pulse of CAL_EN low
@@ -889,7 +888,7 @@ static void g_random(int ncases) {
         s->set_cal(t, 1 + rr.range(1, 7), true);
       }
     }
-    long stop = t + 4000;
+    long stop = t + (2 * K + 40) * (WIN + 1);  // room for a walk across the whole range
     if (rr.range(0, 3) == 0) s->set_cal(t + rr.range(30, 1500), rr.range(0, NPH - 1), false);
     s->run_to(stop);
     if (s->tr.back().done) done_count++;
@@ -900,6 +899,8 @@ static void g_random(int ncases) {
   printf("note [F=%d random_ref]: %d cases, %ld ended with CAL_DONE = 1, %ld at an end code\n", F, ncases, done_count, ends);
 }
 
+// One line per failed check; the last line is "failures = N". The exit code is 0 when the
+// bench ran to its end, whatever N.
 int main(int argc, char **argv) {
   Verilated::commandArgs(argc, argv);
   printf("logic_bench: kt_cal with F = %d, K = %d, WINDOW = %d, accept %d..%d, SETTLE = %d\n", F, K, WIN, LO, HI, SETTLE);
@@ -915,7 +916,7 @@ int main(int argc, char **argv) {
   g_cal_en_drop();
   g_exit_after_accept();
   g_reset();
-  g_random(F == 31 ? 300 : 100);
+  g_random(F == 63 ? 300 : 100);
   for (auto &n : g_order)
     printf("group %-20s F=%d: %6ld checks, %ld failed\n", n.c_str(), F, g_groups[n].checks, g_groups[n].fails);
   printf("failures = %ld\n", g_failures);

@@ -23,7 +23,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 PERIOD = 5e-9            # 200 MHz
-F = 31                   # fine units a side
+F = 63                   # fine units a side
 K = 2 * F + 1            # largest code magnitude
 SAR_SPAN = 160e-3        # search bracket, volts either side of zero (full trim reaches ~80 mV at VINN 0.7 V)
 SAR_BITS = 14            # 320 mV / 2^14 = 0.0195 mV
