@@ -4,42 +4,63 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/gen/gen_periph.py (sizes in xschem/gen/sizes.py): change those, then rerun it.} -600 -240 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -600 0 0 0 {name=p1 lab=A}
-C {devices/ipin.sym} -600 40 0 0 {name=p2 lab=B}
-C {devices/opin.sym} -600 80 0 0 {name=p3 lab=Y}
-C {devices/iopin.sym} -600 120 0 0 {name=p4 lab=VDDA}
-C {devices/iopin.sym} -600 160 0 0 {name=p5 lab=VSSA}
-T {kt_or2: Y = A OR B, a NOR and an inverter. Drives SHORT (~230 fF of input TG gates) or the TRIP pin.} -600 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP_A L=0.15 W=3.36 nf=1 mult=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l1 lab=X}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l2 lab=A}
-C {devices/lab_pin.sym} 20 70 0 0 {name=l3 lab=VDDA}
-C {devices/lab_pin.sym} 20 100 0 0 {name=l4 lab=VDDA}
-T {NOR: two pfets in series at 4x the nfet width (stack of two, hole mobility ~1/2)} -60 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 100 0 0 {name=MP_B L=0.15 W=3.36 nf=1 mult=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 130 0 0 {name=l5 lab=NY}
-C {devices/lab_pin.sym} 230 100 0 0 {name=l6 lab=B}
-C {devices/lab_pin.sym} 270 70 0 0 {name=l7 lab=X}
-C {devices/lab_pin.sym} 270 100 0 0 {name=l8 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MN_A L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 70 0 0 {name=l9 lab=NY}
-C {devices/lab_pin.sym} 480 100 0 0 {name=l10 lab=A}
-C {devices/lab_pin.sym} 520 130 0 0 {name=l11 lab=VSSA}
-C {devices/lab_pin.sym} 520 100 0 0 {name=l12 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 750 100 0 0 {name=MN_B L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 770 70 0 0 {name=l13 lab=NY}
-C {devices/lab_pin.sym} 730 100 0 0 {name=l14 lab=B}
-C {devices/lab_pin.sym} 770 130 0 0 {name=l15 lab=VSSA}
-C {devices/lab_pin.sym} 770 100 0 0 {name=l16 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MN_O L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 70 0 0 {name=l17 lab=Y}
-C {devices/lab_pin.sym} 980 100 0 0 {name=l18 lab=NY}
-C {devices/lab_pin.sym} 1020 130 0 0 {name=l19 lab=VSSA}
-C {devices/lab_pin.sym} 1020 100 0 0 {name=l20 lab=VSSA}
-T {output inverter 3/6: SHORT (~230 fF of TG gates) rises 0.17-0.25 ns after the input over the corners} 940 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 100 0 0 {name=MP_O L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1270 130 0 0 {name=l21 lab=Y}
-C {devices/lab_pin.sym} 1230 100 0 0 {name=l22 lab=NY}
-C {devices/lab_pin.sym} 1270 70 0 0 {name=l23 lab=VDDA}
-C {devices/lab_pin.sym} 1270 100 0 0 {name=l24 lab=VDDA}
+T {Y = A OR B: a NOR and an inverter} 40 -480 0 0 0.3 0.3 {}
+T {MP_A, MP_B: two in series at 4x the nfet
+width (stack of two, hole mobility ~1/2)} 330 -330 0 0 0.2 0.2 {}
+T {MN_O, MP_O 3/6: SHORT (~230 fF
+of TG gates) rises 0.17-0.25 ns
+after the input over the corners} 790 -210 0 0 0.2 0.2 {}
+N 40 -360 220 -360 {lab=VDDA}
+N 220 -360 700 -360 {lab=VDDA}
+N 40 220 220 220 {lab=VSSA}
+N 220 220 420 220 {lab=VSSA}
+N 420 220 700 220 {lab=VSSA}
+N 40 -260 180 -260 {lab=A}
+N 40 -140 180 -140 {lab=B}
+N 220 -360 220 -290 {lab=VDDA}
+N 220 -230 220 -200 {lab=X}
+N 220 -200 220 -170 {lab=X}
+N 220 -110 220 -20 {lab=NY}
+N 220 -20 220 70 {lab=NY}
+N 220 -20 420 -20 {lab=NY}
+N 420 -20 420 70 {lab=NY}
+N 420 -20 520 -20 {lab=NY}
+N 520 -20 600 -20 {lab=NY}
+N 220 130 220 220 {lab=VSSA}
+N 420 130 420 220 {lab=VSSA}
+N 220 -260 280 -260 {lab=VDDA}
+N 220 -140 280 -140 {lab=VDDA}
+N 220 100 280 100 {lab=VSSA}
+N 420 100 480 100 {lab=VSSA}
+N 600 -140 600 -20 {lab=NY}
+N 600 -20 600 100 {lab=NY}
+N 600 -140 660 -140 {lab=NY}
+N 600 100 660 100 {lab=NY}
+N 700 -360 700 -170 {lab=VDDA}
+N 700 -110 700 -20 {lab=Y}
+N 700 -20 700 70 {lab=Y}
+N 700 -20 900 -20 {lab=Y}
+N 700 130 700 220 {lab=VSSA}
+N 700 -140 760 -140 {lab=VDDA}
+N 700 100 760 100 {lab=VSSA}
+C {devices/ipin.sym} 40 -260 0 0 {name=p1 lab=A}
+C {devices/ipin.sym} 40 -140 0 0 {name=p2 lab=B}
+C {devices/opin.sym} 900 -20 0 0 {name=p3 lab=Y}
+C {devices/iopin.sym} 40 -360 2 0 {name=p4 lab=VDDA}
+C {devices/iopin.sym} 40 220 2 0 {name=p5 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -260 0 0 {name=MP_A L=0.15 W=3.36 nf=1 mult=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -140 0 0 {name=MP_B L=0.15 W=3.36 nf=1 mult=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN_A L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MN_B L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 100 0 0 {name=MN_O L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 680 -140 0 0 {name=MP_O L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} 220 -200 0 0 {name=l1 lab=X}
+C {devices/lab_wire.sym} 520 -20 0 0 {name=l2 lab=NY}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l3 lab=A}
+C {devices/lab_pin.sym} 380 100 0 0 {name=l4 lab=B}
+C {devices/lab_pin.sym} 280 -260 0 1 {name=l5 lab=VDDA}
+C {devices/lab_pin.sym} 280 -140 0 1 {name=l6 lab=VDDA}
+C {devices/lab_pin.sym} 280 100 0 1 {name=l7 lab=VSSA}
+C {devices/lab_pin.sym} 480 100 0 1 {name=l8 lab=VSSA}
+C {devices/lab_pin.sym} 760 -140 0 1 {name=l9 lab=VDDA}
+C {devices/lab_pin.sym} 760 100 0 1 {name=l10 lab=VSSA}

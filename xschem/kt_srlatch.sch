@@ -4,75 +4,127 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/gen/gen_periph.py (sizes in xschem/gen/sizes.py): change those, then rerun it.} -600 -240 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -600 0 0 0 {name=p1 lab=LP}
-C {devices/ipin.sym} -600 40 0 0 {name=p2 lab=LN}
-C {devices/opin.sym} -600 80 0 0 {name=p3 lab=Q}
-C {devices/opin.sym} -600 120 0 0 {name=p4 lab=QB}
-C {devices/iopin.sym} -600 160 0 0 {name=p5 lab=VDDA}
-C {devices/iopin.sym} -600 200 0 0 {name=p6 lab=VSSA}
-T {kt_srlatch: an inverter on each of LP and LN (S = not LP, R = not LN), then cross-coupled NORs (QB = NOR(S, Q), Q = NOR(R, QB)). LP falls: Q = 1 (TRIP); LN falls: Q = 0; both high: hold. LP and LN each see one inverter's gates only, whose output is low while LP/LN are high whatever the latch holds: the load on LP/LN does not depend on the stored decision (the NAND latch it replaces loaded them with a state-dependent stack and Miller charge: 2 mV of hysteresis).} -600 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN_IP L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 70 0 0 {name=l1 lab=S}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l2 lab=LP}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l3 lab=VSSA}
-C {devices/lab_pin.sym} 20 100 0 0 {name=l4 lab=VSSA}
-T {input inverters nfet 0.84 / pfet 0.42: ~2 fF on LP/LN, equal both sides; strong nfet, weak pfet put the threshold near 0.6 V, so the common dip of LP and LN while the latch regenerates does not set S or R} -60 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 100 0 0 {name=MP_IP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 130 0 0 {name=l5 lab=S}
-C {devices/lab_pin.sym} 230 100 0 0 {name=l6 lab=LP}
-C {devices/lab_pin.sym} 270 70 0 0 {name=l7 lab=VDDA}
-C {devices/lab_pin.sym} 270 100 0 0 {name=l8 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MN_IN L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 70 0 0 {name=l9 lab=R}
-C {devices/lab_pin.sym} 480 100 0 0 {name=l10 lab=LN}
-C {devices/lab_pin.sym} 520 130 0 0 {name=l11 lab=VSSA}
-C {devices/lab_pin.sym} 520 100 0 0 {name=l12 lab=VSSA}
-T {mirror of the LP inverter, same sizes} 440 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 100 0 0 {name=MP_IN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 770 130 0 0 {name=l13 lab=R}
-C {devices/lab_pin.sym} 730 100 0 0 {name=l14 lab=LN}
-C {devices/lab_pin.sym} 770 70 0 0 {name=l15 lab=VDDA}
-C {devices/lab_pin.sym} 770 100 0 0 {name=l16 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MN_BS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 70 0 0 {name=l17 lab=QB}
-C {devices/lab_pin.sym} 980 100 0 0 {name=l18 lab=S}
-C {devices/lab_pin.sym} 1020 130 0 0 {name=l19 lab=VSSA}
-C {devices/lab_pin.sym} 1020 100 0 0 {name=l20 lab=VSSA}
-T {NOR QB = NOR(S, Q): nfets 0.42 minimum, series pfets 0.84 (stack of two, hole mobility ~1/2); it drives only the other NOR (and QB), well within the half period left after the decision} 940 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 100 0 0 {name=MN_BQ L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1270 70 0 0 {name=l21 lab=QB}
-C {devices/lab_pin.sym} 1230 100 0 0 {name=l22 lab=Q}
-C {devices/lab_pin.sym} 1270 130 0 0 {name=l23 lab=VSSA}
-C {devices/lab_pin.sym} 1270 100 0 0 {name=l24 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP_BS L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l25 lab=XB}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=S}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l27 lab=VDDA}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l28 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 250 300 0 0 {name=MP_BQ L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 330 0 0 {name=l29 lab=QB}
-C {devices/lab_pin.sym} 230 300 0 0 {name=l30 lab=Q}
-C {devices/lab_pin.sym} 270 270 0 0 {name=l31 lab=XB}
-C {devices/lab_pin.sym} 270 300 0 0 {name=l32 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MN_QR L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 270 0 0 {name=l33 lab=Q}
-C {devices/lab_pin.sym} 480 300 0 0 {name=l34 lab=R}
-C {devices/lab_pin.sym} 520 330 0 0 {name=l35 lab=VSSA}
-C {devices/lab_pin.sym} 520 300 0 0 {name=l36 lab=VSSA}
-T {NOR Q = NOR(R, QB): mirror of the QB NOR; Q also drives kt_retime_ff's input gate} 440 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 300 0 0 {name=MN_QB L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 770 270 0 0 {name=l37 lab=Q}
-C {devices/lab_pin.sym} 730 300 0 0 {name=l38 lab=QB}
-C {devices/lab_pin.sym} 770 330 0 0 {name=l39 lab=VSSA}
-C {devices/lab_pin.sym} 770 300 0 0 {name=l40 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MP_QR L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 330 0 0 {name=l41 lab=XQ}
-C {devices/lab_pin.sym} 980 300 0 0 {name=l42 lab=R}
-C {devices/lab_pin.sym} 1020 270 0 0 {name=l43 lab=VDDA}
-C {devices/lab_pin.sym} 1020 300 0 0 {name=l44 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 300 0 0 {name=MP_QB L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1270 330 0 0 {name=l45 lab=Q}
-C {devices/lab_pin.sym} 1230 300 0 0 {name=l46 lab=QB}
-C {devices/lab_pin.sym} 1270 270 0 0 {name=l47 lab=XQ}
-C {devices/lab_pin.sym} 1270 300 0 0 {name=l48 lab=VDDA}
+T {SR latch of the decision. LP low sets Q, LN low clears it.} 40 -480 0 0 0.3 0.3 {}
+T {MN_IP, MP_IP 0.84/0.42 (~2 fF on LP, the same on LN).
+Strong nfet and weak pfet put the threshold near
+0.6 V, so the common dip of LP and LN while the
+latch regenerates sets neither S nor R.} 250 -340 0 0 0.2 0.2 {}
+T {NOR QB = NOR(S, Q). Minimum nfets 0.42, series
+pfets 0.84 (stack of two). It drives only the other
+NOR and QB, well within the half period left after
+the decision.} 780 -340 0 0 0.2 0.2 {}
+T {MN_IN, MP_IN the same as the LP inverter} 250 300 0 0 0.2 0.2 {}
+T {NOR Q = NOR(R, QB), a mirror of the QB NOR.
+Q also drives the input gate of kt_retime_ff.} 780 300 0 0 0.2 0.2 {}
+N 40 -360 220 -360 {lab=VDDA}
+N 220 -360 660 -360 {lab=VDDA}
+N 220 -360 220 -170 {lab=VDDA}
+N 220 -140 280 -140 {lab=VDDA}
+N 220 130 220 220 {lab=VSSA}
+N 220 100 280 100 {lab=VSSA}
+N 40 -20 120 -20 {lab=LP}
+N 120 -140 120 -20 {lab=LP}
+N 120 -20 120 100 {lab=LP}
+N 120 -140 180 -140 {lab=LP}
+N 120 100 180 100 {lab=LP}
+N 220 -110 220 -20 {lab=S}
+N 220 -20 220 70 {lab=S}
+N 220 -20 400 -20 {lab=S}
+N 400 -20 540 -20 {lab=S}
+N 540 -260 540 -20 {lab=S}
+N 540 -20 540 100 {lab=S}
+N 540 -260 620 -260 {lab=S}
+N 540 100 620 100 {lab=S}
+N 660 -360 660 -290 {lab=VDDA}
+N 660 -260 720 -260 {lab=VDDA}
+N 660 -230 660 -200 {lab=XB}
+N 660 -200 660 -170 {lab=XB}
+N 660 -140 720 -140 {lab=VDDA}
+N 660 -110 660 -20 {lab=QB}
+N 660 -20 660 70 {lab=QB}
+N 660 -20 880 -20 {lab=QB}
+N 880 -20 880 70 {lab=QB}
+N 880 -20 1100 -20 {lab=QB}
+N 660 130 660 220 {lab=VSSA}
+N 660 100 720 100 {lab=VSSA}
+N 880 130 880 220 {lab=VSSA}
+N 880 100 940 100 {lab=VSSA}
+N 100 220 220 220 {lab=VSSA}
+N 220 220 660 220 {lab=VSSA}
+N 660 220 880 220 {lab=VSSA}
+N 100 280 220 280 {lab=VDDA}
+N 220 280 660 280 {lab=VDDA}
+N 220 280 220 470 {lab=VDDA}
+N 220 500 280 500 {lab=VDDA}
+N 220 770 220 860 {lab=VSSA}
+N 220 740 280 740 {lab=VSSA}
+N 40 620 120 620 {lab=LN}
+N 120 500 120 620 {lab=LN}
+N 120 620 120 740 {lab=LN}
+N 120 500 180 500 {lab=LN}
+N 120 740 180 740 {lab=LN}
+N 220 530 220 620 {lab=R}
+N 220 620 220 710 {lab=R}
+N 220 620 400 620 {lab=R}
+N 400 620 540 620 {lab=R}
+N 540 380 540 620 {lab=R}
+N 540 620 540 740 {lab=R}
+N 540 380 620 380 {lab=R}
+N 540 740 620 740 {lab=R}
+N 660 280 660 350 {lab=VDDA}
+N 660 380 720 380 {lab=VDDA}
+N 660 410 660 440 {lab=XQ}
+N 660 440 660 470 {lab=XQ}
+N 660 500 720 500 {lab=VDDA}
+N 660 530 660 620 {lab=Q}
+N 660 620 660 710 {lab=Q}
+N 660 620 880 620 {lab=Q}
+N 880 620 880 710 {lab=Q}
+N 880 620 1100 620 {lab=Q}
+N 660 770 660 860 {lab=VSSA}
+N 660 740 720 740 {lab=VSSA}
+N 880 770 880 860 {lab=VSSA}
+N 880 740 940 740 {lab=VSSA}
+N 40 860 220 860 {lab=VSSA}
+N 220 860 660 860 {lab=VSSA}
+N 660 860 880 860 {lab=VSSA}
+C {devices/ipin.sym} 40 -20 0 0 {name=p1 lab=LP}
+C {devices/ipin.sym} 40 620 0 0 {name=p2 lab=LN}
+C {devices/opin.sym} 1100 620 0 0 {name=p3 lab=Q}
+C {devices/opin.sym} 1100 -20 0 0 {name=p4 lab=QB}
+C {devices/iopin.sym} 40 -360 2 0 {name=p5 lab=VDDA}
+C {devices/iopin.sym} 40 860 2 0 {name=p6 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN_IP L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -140 0 0 {name=MP_IP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 740 0 0 {name=MN_IN L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MP_IN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 100 0 0 {name=MN_BS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 860 100 0 0 {name=MN_BQ L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -260 0 0 {name=MP_BS L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -140 0 0 {name=MP_BQ L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 740 0 0 {name=MN_QR L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 860 740 0 0 {name=MN_QB L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 380 0 0 {name=MP_QR L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 500 0 0 {name=MP_QB L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -140 0 1 {name=l1 lab=VDDA}
+C {devices/lab_pin.sym} 280 100 0 1 {name=l2 lab=VSSA}
+C {devices/lab_wire.sym} 400 -20 0 0 {name=l3 lab=S}
+C {devices/lab_pin.sym} 720 -260 0 1 {name=l4 lab=VDDA}
+C {devices/lab_pin.sym} 620 -140 0 0 {name=l5 lab=Q}
+C {devices/lab_wire.sym} 660 -200 0 0 {name=l6 lab=XB}
+C {devices/lab_pin.sym} 720 -140 0 1 {name=l7 lab=VDDA}
+C {devices/lab_pin.sym} 720 100 0 1 {name=l8 lab=VSSA}
+C {devices/lab_pin.sym} 840 100 0 0 {name=l9 lab=Q}
+C {devices/lab_pin.sym} 940 100 0 1 {name=l10 lab=VSSA}
+C {devices/lab_pin.sym} 100 220 0 0 {name=l11 lab=VSSA}
+C {devices/lab_pin.sym} 100 280 0 0 {name=l12 lab=VDDA}
+C {devices/lab_pin.sym} 280 500 0 1 {name=l13 lab=VDDA}
+C {devices/lab_pin.sym} 280 740 0 1 {name=l14 lab=VSSA}
+C {devices/lab_wire.sym} 400 620 0 0 {name=l15 lab=R}
+C {devices/lab_pin.sym} 720 380 0 1 {name=l16 lab=VDDA}
+C {devices/lab_pin.sym} 620 500 0 0 {name=l17 lab=QB}
+C {devices/lab_wire.sym} 660 440 0 0 {name=l18 lab=XQ}
+C {devices/lab_pin.sym} 720 500 0 1 {name=l19 lab=VDDA}
+C {devices/lab_pin.sym} 720 740 0 1 {name=l20 lab=VSSA}
+C {devices/lab_pin.sym} 840 740 0 0 {name=l21 lab=QB}
+C {devices/lab_pin.sym} 940 740 0 1 {name=l22 lab=VSSA}
