@@ -11,7 +11,7 @@
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS      := kt_inswitch kt_clkbuf kt_fia kt_latch kt_trim_array kt_srlatch kt_retime_ff kt_or2
+CELLS      := kt_inswitch kt_clkbuf kt_vmid kt_fia kt_latch kt_trim_array kt_srlatch kt_retime_ff kt_or2
 NETDIR     := build/netlist
 XHOME      := $(CURDIR)/build/xhome
 NETLISTS   := $(CELLS:%=$(NETDIR)/%.spice)

@@ -31,6 +31,7 @@ COSIM = ROOT / "build/cosim/kt_cal_cosim.so"
 LIMIT = 1100          # cycles
 WINDOW = 22
 CHUNK = 23            # cycles between checks of CAL_DONE
+NB = K.bit_length() + 1   # bits of TRIM and TRIM_INIT
 
 
 def start_code(best):
@@ -48,7 +49,7 @@ def start_code(best):
 def cosim_lines(vdd):
     """kt_cal in d_cosim: analog controls through adc bridges, its outputs through dac bridges.
     In the instance line the first node of each vector is its most significant bit (rtl/kt_cal_cosim.sv)."""
-    nb = K.bit_length() + 1                    # bits of TRIM and TRIM_INIT: 8 at K = 127
+    nb = NB
     enp = ["enp_c"] + ["enp_f%d" % j for j in range(F)]
     enn = ["enn_c"] + ["enn_f%d" % j for j in range(F)]
     ins = ["ti%d" % b for b in range(nb)] + ["dec", "cal_en", "reset", "clk"]
@@ -74,9 +75,9 @@ def cosim_lines(vdd):
 
 
 def set_code_bits(run, vector):
-    """TRIM_INIT = the signed code in `vector`, in two's complement, on the seven sources."""
-    run.control.append("let ucode = %s + 128 * (%s lt 0)" % (vector, vector))
-    for b in range(7):
+    """TRIM_INIT = the signed code in `vector`, in two's complement."""
+    run.control.append("let ucode = %s + %d * (%s lt 0)" % (vector, 2 ** NB, vector))
+    for b in range(NB):
         run.control.append("let bit = floor(ucode / %d) - 2 * floor(ucode / %d)" % (2 ** b, 2 ** (b + 1)))
         run.control.append("let vbit = bit * %.4g" % run.vdd)
         run.alter("vti%d" % b, "vbit")
@@ -94,7 +95,7 @@ def windows(path, t_start, t_done, vth):
                 continue
     if not rows:
         raise BenchError("calibrate: no waveform written")
-    # wrdata writes time/value pairs for every vector: t dec t trim0 ... t trim6
+    # wrdata writes time/value pairs for every vector: t dec t trim0 ... t trim7
     times = [r[0] for r in rows]
     def value(col, t):
         i = min(bisect.bisect_left(times, t), len(rows) - 1)
@@ -104,8 +105,8 @@ def windows(path, t_start, t_done, vth):
     while n * PERIOD < t_done:
         t = n * PERIOD + 0.5e-9
         dec = value(1, t) > vth
-        code = sum((1 << b) for b in range(7) if value(3 + 2 * b, t) > vth)
-        code = code - 128 if code >= 64 else code
+        code = sum((1 << b) for b in range(NB) if value(3 + 2 * b, t) > vth)
+        code = code - 2 ** NB if code >= 2 ** (NB - 1) else code
         samples.append((code, dec))
         n += 1
     dwells, cur = [], []
@@ -125,12 +126,12 @@ def body():
     if not COSIM.exists():
         raise BenchError("%s is missing: run make cosim" % COSIM)
     run = Run("calibrate")
-    run.saves += ["dec", "cal_done", "blank"] + ["trim%d" % b for b in range(7)]
+    run.saves += ["dec", "cal_done", "blank"] + ["trim%d" % b for b in range(NB)]
     run.fixture(top="kt_comparator_inj", code_drive=False)
     run.lines = [".param noise_sigma=%.6g" % (vn_mv * 1e-3)] + run.lines + cosim_lines(run.vdd)
     run.start()
     # 2. best code: binary search on the sign of the trip point, RESET high, no noise
-    run.control += ["let clo = %d" % -K, "let chi = %d" % K, "let bs = 0", "while bs lt 7",
+    run.control += ["let clo = %d" % -K, "let chi = %d" % K, "let bs = 0", "while bs lt %d" % NB,
                     "let cmid = floor((clo + chi) / 2)"]
     set_code_bits(run, "cmid")
     run.advance(3)               # loaded at the next falling edge, then one settling, one judged
@@ -170,7 +171,7 @@ def body():
     run.control += ["let t_done = t_start + %g" % (LIMIT * PERIOD), "if done",
                     "meas tran t_done when v(cal_done)=%.4g rise=1 from=$&t_start" % run.vth, "end"]
     run.result("t_done")
-    run.control += ["wrdata calib.wave v(dec) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)"]
+    run.control += ["wrdata calib.wave v(dec) " + " ".join("v(trim%d)" % b for b in range(NB))]
     # 4. residual: noise off, CAL_EN low, noise-free trip point at the final code
     run.alter("vnzon", 0.0)
     run.alter("vcal", 0.0)
@@ -207,8 +208,8 @@ def body():
 def _final_code(run):
     rows = [l.split() for l in (run.dir / "calib.wave").read_text().split("\n") if l.split()]
     last = [float(x) for x in rows[-1]]
-    code = sum((1 << b) for b in range(7) if last[3 + 2 * b] > run.vth)
-    return code - 128 if code >= 64 else code
+    code = sum((1 << b) for b in range(NB) if last[3 + 2 * b] > run.vth)
+    return code - 2 ** NB if code >= 2 ** (NB - 1) else code
 
 
 main(body)

@@ -3,8 +3,7 @@ design review, finding R14). Used by the noise bench and by the calibrate bench 
 noise has this sigma).
 
 1. A transient of the whole macro (code 0) finds the trip point, then runs one judged cycle 0.5 mV
-   above and one 0.5 mV below it. From these: the latch trigger time t_trig (the common mode of
-   LP and LN has fallen 0.3 V below VDDA, near |Vtp|, where the cross-coupled pfets take over), the
+   above and one 0.5 mV below it. From these: the latch trigger time t_trig (CKL rises), the
    FIA integration time t_int = t_trig - t(CK rises), the FIA gain at latch trigger
    G_t = d(DP - DN)/d(VIN) at t_trig, and the operating points: the FIA's reservoir plates and
    outputs at mid-integration (t_int / 2), and DP, DN at t_trig.
@@ -31,7 +30,7 @@ F_LOW = 1e5            # Hz: lower end of the integration
 def transient(bench):
     run = Run(bench)
     core = "xdut.xcore"
-    run.saves += ["xdut.ck", "xdut.lp", "xdut.ln", core + ".dp", core + ".dn",
+    run.saves += ["xdut.ck", "xdut.ckl", core + ".dp", core + ".dn",
                   core + ".xfia.crt", core + ".xfia.crb"]
     run.fixture()
     run.start()
@@ -43,10 +42,9 @@ def transient(bench):
         run.advance(2)
         run.control += [
             "let t_rise = tstop - %g" % (PERIOD - 1.5e-9),
-            "let lcm = (v(xdut.lp) + v(xdut.ln)) / 2",
             "let ddiff = v(%s.dp) - v(%s.dn)" % (core, core),
             "meas tran tck_%s when v(xdut.ck)=%.4g rise=1 from=$&t_rise" % (tag, run.vth),
-            "meas tran ttrig_%s when lcm=%.4g fall=1 from=$&t_rise" % (tag, run.vdd - HOLD_DROP),
+            "meas tran ttrig_%s when v(xdut.ckl)=%.4g rise=1 from=$&t_rise" % (tag, run.vth),
             "meas tran dd_%s find ddiff at=$&ttrig_%s" % (tag, tag),
             "let tmid_%s = (tck_%s + ttrig_%s) / 2" % (tag, tag, tag),
         ]
@@ -106,12 +104,13 @@ def estimate(bench):
     f_max = 1.0 / (2.0 * op["t_int"])
     fia_lines = [
         "vdda vdda 0 {vdd}",
-        "vck ck 0 {vdd}", "vckb ckb 0 0", "vshort short 0 0",
+        "vck ck 0 {vdd}", "vckb ckb 0 0", "vckp ckp 0 0", "vckpb ckpb 0 {vdd}", "vshort short 0 0",
+        "vvmid vmid 0 %.6g" % ((op["dpm"] + op["dnm"]) / 2),
         "vvinn vinn_s 0 {vcm}",
         "vdiff vinp_s vinn_s dc 0 ac 1",
         "rinp vinp_s vinp 1k", "rinn vinn_s vinn 1k",
         "xsw vinp vinn short inp inn vdda 0 kt_inswitch",
-        "xfia inp inn ck ckb dp dn vdda 0 kt_fia",
+        "xfia inp inn ck ckb ckp ckpb vmid dp dn vdda 0 kt_fia",
         "vcrt xfia.crt 0 %.6g" % op["crt"], "vcrb xfia.crb 0 %.6g" % op["crb"],
         "vdp dp 0 %.6g" % op["dpm"], "vdn dn 0 %.6g" % op["dnm"],
         "hout out 0 poly(2) vdp vdn 0 1 -1",
@@ -121,10 +120,10 @@ def estimate(bench):
     hold = "%.6g" % (float(fia.vdd) - HOLD_DROP)
     latch_lines = [
         "vdda vdda 0 {vdd}",
-        "vck ck 0 {vdd}", "vckb ckb 0 0",
+        "vckl ckl 0 {vdd}",
         "vdpb dpb 0 %.6g" % op["dpt"], "vdnb dn 0 %.6g" % op["dnt"],
         "vdiff dp dpb dc 0 ac 1",
-        "xl dp dn ck ckb lp ln vdda 0 kt_latch",
+        "xl dp dn ckl lp ln vdda 0 kt_latch",
         "vlp lp 0 %s" % hold, "vln ln 0 %s" % hold,
         "hout out 0 poly(2) vlp vln 0 1 -1",
     ]
