@@ -76,12 +76,12 @@ C {devices/lab_pin.sym} 1120 -390 0 0 {name=l43 lab=CRT}
 C {devices/lab_pin.sym} 1080 -420 0 0 {name=l44 lab=CKPB}
 C {devices/lab_pin.sym} 1120 -450 0 0 {name=l45 lab=VDDA}
 C {devices/lab_pin.sym} 1120 -420 0 0 {name=l46 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -260 0 0 {name=MP_FT1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -260 0 0 {name=MP_FT1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -230 0 0 {name=l47 lab=FT}
 C {devices/lab_pin.sym} 1080 -260 0 0 {name=l48 lab=INP}
 C {devices/lab_pin.sym} 1120 -290 0 0 {name=l49 lab=CRT}
 C {devices/lab_pin.sym} 1120 -260 0 0 {name=l50 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -260 0 0 {name=MP_FT2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -260 0 0 {name=MP_FT2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l51 lab=FT}
 C {devices/lab_pin.sym} 1180 -260 0 0 {name=l52 lab=INN}
 C {devices/lab_pin.sym} 1220 -290 0 0 {name=l53 lab=CRT}

@@ -1,16 +1,80 @@
-# core: trim unit is 3 fF, steps above 0.8 mV away from tt - OPEN
+# core: trim array at F = 63 with switched plates
 
-Failure: at tt the first fine step is 1.01 mV (limit 0.8, target 0.5-0.7); 1.76 mV at
-ff_hot 0.9 V and 3.5 mV at ss_cold 0.7 V. Range at tt 25.0 mV (target 26).
+Each kt_trim_array carries 63 fine units and one coarse element on the latch node X. No gate
+sits in series with X. A fine unit is an nfet_01v8 varactor whose gate is X and whose
+channel plate is driven by a small inverter from its enable: low when the unit is on, so the
+channel inverts under X, and VDDA when it is off, the level X resets to, so no channel
+forms. The coarse element is a cap_mim_m3_1 in parallel with two nfet_01v8 varactors. Their
+common plate BC is pulled to VSSA when the element is on and shorted to X by a minimum lvt
+transmission gate when it is off, so that the MIM and the varactors hold no charge and BC
+never floats. The schematic is written by xschem/kt_trim_array.py.
 
-Cause: a unit is a minimum nfet_01v8 capacitor (0.64 fF) behind a minimum lvt transmission
-gate; the gate's own on-channel (pfet_01v8_lvt has L >= 0.35 um) and junctions make the
-switched unit 2.97 fF (.ac at the reset point: 31 units on add 92 fF). On LP's own 49 fF
-that is x = 0.06 per unit; the trim law at tt (trip 4.0 mV at x = 0.25, 12.1 at x = 1,
-23.6 at x = 3) then gives ~1 mV per unit. Full trim is x = 3.4, beyond the x ~ 1 the plan
-wanted. The FIA gain at latch trigger, which sets the law's slope, moves 2-3x between
-corners in this FIA (core-sscold-no-decision.md), so the step does too.
+## Sizes
 
-Fix needed: a smaller switched unit is not available with lvt gates, so the law's slope
-must drop (higher and steadier FIA gain at trigger) or LP's own capacitance rise (cost:
-decision time and current).
+| device | size (um) | reason |
+|---|---|---|
+| MC_U0..62, unit varactor | 0.42 x 0.36 | u = 0.90 fF at tt, 0.75 VDDA |
+| MN_DRV, plate pull-down | 0.42 / 0.22 | R C of a unit equal to the coarse element's |
+| MP_DRV, plate pull-up | 0.42 / 0.15 | holds the off plate at VDDA |
+| CCOARSE | 2.9 x 2.9 | coarse element at most 61.4 units at ss |
+| MC_C0, MC_C1 | 2.52 / 1.08, nf = 6 | MOS share of the coarse element, about 30 units |
+| MN_GND | 8 / 0.15, nf = 4 | 97 Ohm at ss_cold, R C 5 ps |
+| MN_SH, MP_SH (lvt) | 0.42 / 0.15, 0.42 / 0.35 | off short, conducts at mid-rail |
+
+## Measured
+
+Schematic netlist, plain decks in the run folder: capacitance on X by .ac at 10 MHz, the
+series resistance of a switched element as Re(1/(Y_on - Y_off)) at 1 GHz, switch R_on by .op
+with 1 mV across, and the charge drawn while X falls from VDDA to VDDA/2 in 200 ps. Values
+are at X = VDDA / 0.75 VDDA / 0.5 VDDA. u is one unit; the mean of the 63 agrees within 0.1%.
+
+| corner | u (fF) | off load (fF) | coarse / u | coarse / u, charge | unit R C (ps) | coarse R C (ps) |
+|---|---|---|---|---|---|---|
+| tt | 0.94 / 0.90 / 0.82 | 38.5 / 40.5 / 43.7 | 52.7 / 52.7 / 53.8 | 54.4 | 2.7 (4.0) | 4.8 |
+| ss_cold | 0.92 / 0.88 / 0.74 | 40.2 / 42.4 / 45.1 | 56.4 / 56.9 / 61.4 | 59.1 | 2.7 (4.0) | 5.0 |
+| ss_hot | 0.90 / 0.86 / 0.74 | 40.3 / 42.0 / 45.0 | 56.7 / 56.8 / 59.3 | 58.9 | 4.5 (7.8) | 7.8 |
+| ff_hot | 0.95 / 0.92 / 0.85 | 37.4 / 38.9 / 41.7 | 50.2 / 49.6 / 49.9 | 50.5 | 2.9 (4.5) | 5.5 |
+
+The R C columns are switch R_on times the capacitance at VDDA. The figure in parentheses
+adds the varactor's own channel (the .ac series resistance). The switch R_on does not depend
+on X, because the plate switches only pass levels near VSSA. The channel's share grows by
+12% at VDDA/2, where u is 13% lower, so the product moves less than 10%. The coarse element
+never exceeds F = 63 units, so the boundary from m = 63 to 64 cannot gap, and it folds back
+by at most 13.4 units at ff_hot.
+
+## Failures met
+
+**A unit behind a series gate is 3 fF.** With a minimum lvt transmission gate in series
+with X (0.42/0.15 n, 0.42/0.35 p) and the smallest nfet_01v8 capacitor, the switched unit
+measured 3.05 fF at tt, of which 2.05 fF is the gate's own channel and junctions. It also
+leaves 0.53 fF per unit on X when off. A series gate for the coarse element fails the R C as
+well: lvt gates at ss_cold measure 22 kOhm um at VDDA/2 (5.1 kOhm um at VDDA), so 20 ps on
+57 fF takes 63 um of each device, which alone loads X with 53 fF when off. The fix is to
+switch the far plate instead, so that only the varactor's gate and the coarse plate's
+junctions remain on X.
+
+**A MIM-only coarse element folds by up to 27 units.** The MIM moves +16/-14% between the cap
+corners, and the units lose 19% at ss_cold when X reaches VDDA/2 (the varactor leaves strong
+inversion), so a MIM sized not to gap at ss_cold mid-rail is only 36 to 39 units at ff_hot.
+About 60% of the coarse element is therefore a varactor of the units' kind, which follows
+their C-V over X and the corners. It costs 8 to 10 fF of off load (depletion and BC's
+junctions).
+
+**Some nfet_01v8 widths stop the simulation.** A total width of 3.36 um (nf = 8 at L = 0.36,
+1.0, 1.44 and 1.5, nf = 4 at 1.44), 4.2 um (nf = 10, L = 1.44), 5.04 um (nf = 12, L = 1.2)
+and 6 um at L = 0.15 (nf = 2 to 4, ff_hot only) fail the kit model's parameter check
+(negative u0 and Pclm) or the operating point. Every size used here was run
+at all four corners.
+
+**The corner header must carry the MIM corner.** The MIM density is set in
+continuous/parameters_cap_high.spice and parameters_cap_low.spice, not in the rescap files.
+A header that changes only the rescap include leaves the MIM at nominal and shows the coarse
+element at 56.7 units at ss_cold mid-rail and 52.9 to 53.5 at ff_hot (measured). The decks
+here switch both parameters_cap and parameters_res with the corner.
+
+## Open
+
+The off load reaches 45.1 fF at ss_cold with X at VDDA/2, the edge of its budget. The
+specification's parts list names transmission gates for the fine capacitors, and here only
+the coarse short is one. The fold and gap are checked as capacitance ratios, and trim_step
+still has to confirm them through the latch.
