@@ -126,6 +126,7 @@ def body():
     if not COSIM.exists():
         raise BenchError("%s is missing: run make cosim" % COSIM)
     run = Run("calibrate")
+    run.hsa = False
     run.saves += ["dec", "cal_done", "blank"] + ["trim%d" % b for b in range(NB)]
     run.fixture(top="kt_comparator_inj", code_drive=False)
     run.lines = [".param noise_sigma=%.6g" % (vn_mv * 1e-3)] + run.lines + cosim_lines(run.vdd)

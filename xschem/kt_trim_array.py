@@ -2,11 +2,11 @@ import os
 
 # sizes, um
 F = 63                          # fine units
-UNIT_CAP = (0.42, 0.36)         # nfet_01v8 varactor W, L
+UNIT_CAP = (0.42, 0.42)         # nfet_01v8 varactor W, L
 UNIT_DRIVE_N = (0.42, 0.22)     # plate pull-down W, L
 UNIT_DRIVE_P = (0.42, 0.15)     # plate pull-up W, L
-COARSE_MIM = (2.9, 2.9)         # cap_mim_m3_1 W, L
-COARSE_MOS = (2.52, 1.08, 6)    # each of two nfet_01v8 varactors W, L, nf
+COARSE_MIM = (3.1, 3.1)         # cap_mim_m3_1 W, L
+COARSE_MOS = (2.52, 1.26, 6)    # each of two nfet_01v8 varactors W, L, nf
 COARSE_SWITCH = (8.0, 0.15, 4)  # plate pull-down W, L, nf
 SHORT_N = (0.42, 0.15)          # nfet_01v8_lvt
 SHORT_P = (0.42, 0.35)          # pfet_01v8_lvt

@@ -69,6 +69,7 @@ class Run:
         self.cycles = 0.0
         self.seconds = 0.0
         self.transient = True    # False for a deck with no transient (.noise)
+        self.hsa = True          # ngspice's HSPICE compatibility; off where d_cosim runs
 
     # --- netlist -----------------------------------------------------------------------------
     def fixture(self, top="kt_comparator", code_drive=True):
@@ -179,7 +180,8 @@ class Run:
         log = self.dir / ("%s.log" % tag)
         deck.write_text(self.deck(title))
         (self.dir / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            + ("set ngbehavior=hsa\n" if self.hsa else ""))
         t0 = time.time()
         with open(log, "w") as out:
             proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out,

@@ -104,13 +104,14 @@ def estimate(bench):
     f_max = 1.0 / (2.0 * op["t_int"])
     fia_lines = [
         "vdda vdda 0 {vdd}",
-        "vck ck 0 {vdd}", "vckb ckb 0 0", "vckp ckp 0 0", "vckpb ckpb 0 {vdd}", "vshort short 0 0",
+        "vck ck 0 {vdd}", "vckb ckb 0 0", "vcke cke 0 {vdd}", "vckeb ckeb 0 0", "vckp ckp 0 0", "vckpb ckpb 0 {vdd}",
+        "vshort short 0 0",
         "vvmid vmid 0 %.6g" % ((op["dpm"] + op["dnm"]) / 2),
         "vvinn vinn_s 0 {vcm}",
         "vdiff vinp_s vinn_s dc 0 ac 1",
         "rinp vinp_s vinp 1k", "rinn vinn_s vinn 1k",
         "xsw vinp vinn short inp inn vdda 0 kt_inswitch",
-        "xfia inp inn ck ckb ckp ckpb vmid dp dn vdda 0 kt_fia",
+        "xfia inp inn ck ckb cke ckeb ckp ckpb vmid dp dn vdda 0 kt_fia",
         "vcrt xfia.crt 0 %.6g" % op["crt"], "vcrb xfia.crb 0 %.6g" % op["crb"],
         "vdp dp 0 %.6g" % op["dpm"], "vdn dn 0 %.6g" % op["dnm"],
         "hout out 0 poly(2) vdp vdn 0 1 -1",
