@@ -138,8 +138,9 @@ def body():
     run.advance(3)               # loaded at the next falling edge, then one settling, one judged
     run.read_decision("dd", "dec")       # TRIP is held high by BLANK while RESET is high
     run.control += ["if dd", "let clo = cmid", "else", "let chi = cmid", "end",
-                    "let bs = bs + 1", "end", "echo \"RESULT code_lo = $&clo\"",
-                    "echo \"RESULT code_hi = $&chi\""]
+                    "let bs = bs + 1", "end"]
+    run.result("clo")
+    run.result("chi")
     for tag in ("clo", "chi"):
         set_code_bits(run, tag)
         run.advance(1)

@@ -20,8 +20,8 @@ def node_cap():
     run.fixture()
     run.lines += ["icap 0 xdut.lp dc 0 ac 1"]
     run.control += ["ac lin 1 1g 1g",
-                    "let cnode_ff = imag(1 / v(xdut.lp)) / (2 * 3.14159265 * 1e9) * 1e15",
-                    "echo \"RESULT node_cap_ff = $&cnode_ff\""]
+                    "let node_cap_ff = imag(1 / v(xdut.lp)) / (2 * 3.14159265 * 1e9) * 1e15"]
+    run.result("node_cap_ff")
     run.run("LP's own capacitance at the reset operating point", tag="node_cap")
     return run.get("node_cap_ff"), run
 

@@ -16,22 +16,22 @@ C {devices/opin.sym} 1900 -280 0 0 {name=p8 lab=CKE}
 C {devices/opin.sym} 1900 -240 0 0 {name=p9 lab=CKEB}
 C {devices/iopin.sym} -600 -200 0 0 {name=p10 lab=VDDA}
 C {devices/iopin.sym} -600 -160 0 0 {name=p11 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP_I1 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP_I1 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l1 lab=N1}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=CLK}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l3 lab=VDDA}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MN_I1 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MN_I1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l5 lab=N1}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=l6 lab=CLK}
 C {devices/lab_pin.sym} 20 -110 0 0 {name=l7 lab=VSSA}
 C {devices/lab_pin.sym} 20 -140 0 0 {name=l8 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MP_I2 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MP_I2 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l9 lab=CK}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l10 lab=N1}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l12 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -140 0 0 {name=MN_I2 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -140 0 0 {name=MN_I2 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l13 lab=CK}
 C {devices/lab_pin.sym} 180 -140 0 0 {name=l14 lab=N1}
 C {devices/lab_pin.sym} 220 -110 0 0 {name=l15 lab=VSSA}
@@ -86,12 +86,12 @@ C {devices/lab_pin.sym} 820 -170 0 0 {name=l53 lab=D2}
 C {devices/lab_pin.sym} 780 -140 0 0 {name=l54 lab=D1}
 C {devices/lab_pin.sym} 820 -110 0 0 {name=l55 lab=VSSA}
 C {devices/lab_pin.sym} 820 -140 0 0 {name=l56 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MP_L L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MP_L L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -270 0 0 {name=l57 lab=CKL}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l58 lab=D2}
 C {devices/lab_pin.sym} 1020 -330 0 0 {name=l59 lab=VDDA}
 C {devices/lab_pin.sym} 1020 -300 0 0 {name=l60 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -140 0 0 {name=MN_L L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -140 0 0 {name=MN_L L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l61 lab=CKL}
 C {devices/lab_pin.sym} 980 -140 0 0 {name=l62 lab=D2}
 C {devices/lab_pin.sym} 1020 -110 0 0 {name=l63 lab=VSSA}
@@ -146,12 +146,12 @@ C {devices/lab_pin.sym} 1320 230 0 0 {name=l101 lab=CKP}
 C {devices/lab_pin.sym} 1280 260 0 0 {name=l102 lab=E3}
 C {devices/lab_pin.sym} 1320 290 0 0 {name=l103 lab=VSSA}
 C {devices/lab_pin.sym} 1320 260 0 0 {name=l104 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 60 0 0 {name=MP_P L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 60 0 0 {name=MP_P L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 90 0 0 {name=l105 lab=CKPB}
 C {devices/lab_pin.sym} 1480 60 0 0 {name=l106 lab=CKP}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l107 lab=VDDA}
 C {devices/lab_pin.sym} 1520 60 0 0 {name=l108 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 220 0 0 {name=MN_P L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 220 0 0 {name=MN_P L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 190 0 0 {name=l109 lab=CKPB}
 C {devices/lab_pin.sym} 1480 220 0 0 {name=l110 lab=CKP}
 C {devices/lab_pin.sym} 1520 250 0 0 {name=l111 lab=VSSA}
@@ -176,23 +176,23 @@ C {devices/lab_pin.sym} 1820 -210 0 0 {name=l125 lab=CKE}
 C {devices/lab_pin.sym} 1780 -180 0 0 {name=l126 lab=CKL}
 C {devices/lab_pin.sym} 1820 -150 0 0 {name=l127 lab=VSSA}
 C {devices/lab_pin.sym} 1820 -180 0 0 {name=l128 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -340 0 0 {name=MP_WI L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -340 0 0 {name=MP_WI L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -310 0 0 {name=l129 lab=CKEB}
 C {devices/lab_pin.sym} 1980 -340 0 0 {name=l130 lab=CKE}
 C {devices/lab_pin.sym} 2020 -370 0 0 {name=l131 lab=VDDA}
 C {devices/lab_pin.sym} 2020 -340 0 0 {name=l132 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -180 0 0 {name=MN_WI L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -180 0 0 {name=MN_WI L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -210 0 0 {name=l133 lab=CKEB}
 C {devices/lab_pin.sym} 1980 -180 0 0 {name=l134 lab=CKE}
 C {devices/lab_pin.sym} 2020 -150 0 0 {name=l135 lab=VSSA}
 C {devices/lab_pin.sym} 2020 -180 0 0 {name=l136 lab=VSSA}
-T {I1 2.5/1.5: drives I2, IR and the CKL chain} -60 -380 0 0 0.2 0.2 {}
-T {I2 5/2.5: CK (FIA tail, switches, E chain)} 240 -380 0 0 0.2 0.2 {}
+T {I1 1.5/1: drives I2, IR and the CKL chain} -60 -380 0 0 0.2 0.2 {}
+T {I2 3/1.5: CK (FIA reset gates, follower switch, E chain, ~10 fF)} 240 -380 0 0 0.2 0.2 {}
 T {always-on gate: stands in for I1 so CKB also passes two stages} -60 300 0 0 0.2 0.2 {}
 T {I3: CKB; IR: CKR in phase with CK} 240 300 0 0 0.2 0.2 {}
 T {D1, D2 at L = 0.5: CKL follows CK by ~0.4 ns at tt,
 the time the FIA takes to a gain of ~5} 560 -380 0 0 0.2 0.2 {}
-T {CKL driver 4/2: latch tail and reset gates (~25 fF)} 1040 -380 0 0 0.2 0.2 {}
+T {CKL driver 3/1.5: latch tail and reset gates (~20 fF)} 1040 -380 0 0 0.2 0.2 {}
 T {E chain at L = 0.5: ~0.4 ns, the refill pulse width} 560 300 0 0 0.2 0.2 {}
 T {CKP = NOR(CK, E3): high for the E chain's delay after CK falls} 1240 320 0 0 0.2 0.2 {}
 T {CKE = NOR(CKB, CKL): the FIA's evaluation window,

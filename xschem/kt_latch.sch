@@ -32,12 +32,12 @@ C {devices/lab_pin.sym} 720 -270 0 0 {name=l13 lab=LN}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l14 lab=CKL}
 C {devices/lab_pin.sym} 720 -330 0 0 {name=l15 lab=VDDA}
 C {devices/lab_pin.sym} 720 -300 0 0 {name=l16 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=MN_XP L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=MN_XP L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l17 lab=LP}
 C {devices/lab_pin.sym} 280 -140 0 0 {name=l18 lab=LN}
 C {devices/lab_pin.sym} 320 -110 0 0 {name=l19 lab=SP}
 C {devices/lab_pin.sym} 320 -140 0 0 {name=l20 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -140 0 0 {name=MN_XN L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -140 0 0 {name=MN_XN L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -170 0 0 {name=l21 lab=LN}
 C {devices/lab_pin.sym} 480 -140 0 0 {name=l22 lab=LP}
 C {devices/lab_pin.sym} 520 -110 0 0 {name=l23 lab=SN}
@@ -52,15 +52,27 @@ C {devices/lab_pin.sym} 520 -10 0 0 {name=l29 lab=SN}
 C {devices/lab_pin.sym} 480 20 0 0 {name=l30 lab=DN}
 C {devices/lab_pin.sym} 520 50 0 0 {name=l31 lab=TS}
 C {devices/lab_pin.sym} 520 20 0 0 {name=l32 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MN_TAIL L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MN_TAIL L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l33 lab=TS}
 C {devices/lab_pin.sym} 380 180 0 0 {name=l34 lab=CKL}
 C {devices/lab_pin.sym} 420 210 0 0 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l36 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -60 0 0 {name=MP_RSTSP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -30 0 0 {name=l37 lab=SP}
+C {devices/lab_pin.sym} 80 -60 0 0 {name=l38 lab=CKL}
+C {devices/lab_pin.sym} 120 -90 0 0 {name=l39 lab=VDDA}
+C {devices/lab_pin.sym} 120 -60 0 0 {name=l40 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -60 0 0 {name=MP_RSTSN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l41 lab=SN}
+C {devices/lab_pin.sym} 680 -60 0 0 {name=l42 lab=CKL}
+C {devices/lab_pin.sym} 720 -90 0 0 {name=l43 lab=VDDA}
+C {devices/lab_pin.sym} 720 -60 0 0 {name=l44 lab=VDDA}
 T {reset 2/0.15: LP/LN back to VDDA with full trim
 within the low phase at ss_cold} 760 -340 0 0 0.2 0.2 {}
-T {cross-coupled 6/0.15 and 3/0.15: regenerate
-~190 fF at full trim in ~0.1 ns} 560 -180 0 0 0.2 0.2 {}
+T {cross-coupled 8/0.15 and 3/0.15: regenerate
+the ~250 fF of full trim within the decision budget at ss_cold} 560 -180 0 0 0.2 0.2 {}
 T {inputs, lvt 8/0.15: at VMID (Vtn + ~0.4 V)
 they still conduct when the FIA's common mode sags} 560 -10 0 0 0.2 0.2 {}
-T {tail 8/0.15, fired by CKL} 460 220 0 0 0.2 0.2 {}
+T {tail 6/0.15, fired by CKL} 460 220 0 0 0.2 0.2 {}
+T {inner reset 0.42/0.15: SP/SN back to VDDA in reset, so no decision
+leaves its sign on the next (the cross nMOS alone leave them below VDDA - Vt)} 760 -100 0 0 0.2 0.2 {}

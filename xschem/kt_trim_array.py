@@ -17,17 +17,17 @@ NOTES = {
     "array": "No gate sits in series with X. A minimum lvt transmission gate switches 2.1 fF of its own "
              "channel and junctions, so a unit behind one cannot go below 3 fF. Each capacitor has its gate "
              "(or top plate) on X and its other plate switched between VSSA (on) and an off level.",
-    "unit": "unit varactor 0.42 x 0.36: plate low, the channel inverts under X; u = 0.90 fF at tt (0.75 VDDA). "
+    "unit": "unit varactor 0.42 x 0.42: plate low, the channel inverts under X; u = 1.07 fF at tt (0.75 VDDA). "
             "Off it still adds about 0.4 fF (overlap and depletion), 25 fF for the 63 units.",
-    "drive_n": "plate pull-down 0.42/0.22: 2.9 kOhm, 4.4 kOhm with the varactor's channel, x 0.92 fF = 4 ps "
+    "drive_n": "plate pull-down 0.42/0.22: 2.9 kOhm, 4.4 kOhm with the varactor's channel, x 1.07 fF = 5 ps "
                "at ss_cold (8 ps at ss_hot), as the coarse element. Its drain stays at VSSA, so R_on does not depend on X.",
     "drive_p": "off: plate tied to VDDA, where X resets, so no channel forms while X <= VDDA",
-    "mim": "coarse MIM 2.9 x 2.9 (19 fF). With MC_C0/1 the coarse element is at most 61.4 units at ss_cold "
-           "(X = VDDA/2), below F, so m = F to F+1 never gaps, and at least 49.6 at ff_hot, a fold of 13.",
+    "mim": "coarse MIM 3.1 x 3.1 (22 fF). With MC_C0/1 the coarse element is at most 61.0 units at ss_cold "
+           "(X = VDDA/2), below F, so m = F to F+1 never gaps, and at least 49.2 at ff_hot, a fold of 14.",
     "mos": "MOS share of the coarse element, about 30 units: it follows the units' C-V over X and corners. "
            "A MIM alone moves 1.76 times against the units (MIM corner, and the units' loss at ss mid-rail), "
            "a fold of 27.",
-    "switch": "plate pull-down 8/0.15: 97 Ohm x 52 fF = 5.0 ps at ss_cold (7.8 ps at ss_hot), as a fine unit",
+    "switch": "plate pull-down 8/0.15: 97 Ohm x 60 fF = 5.8 ps at ss_cold (9 ps at ss_hot), as a fine unit",
     "short": "off: plate BC shorted to X by a minimum lvt gate (it conducts at mid-rail), so the MIM and "
              "MC_C0/1 hold no charge and load X only through BC's junctions. BC is never left floating.",
 }

@@ -25,8 +25,8 @@ ROOT = Path(__file__).resolve().parents[2]
 PERIOD = 5e-9            # 200 MHz
 F = 63                   # fine units a side
 K = 2 * F + 1            # largest code magnitude
-SAR_SPAN = 160e-3        # search bracket, volts either side of zero (full trim reaches ~80 mV at VINN 0.7 V)
-SAR_BITS = 14            # 320 mV / 2^14 = 0.0195 mV
+SAR_SPAN = 250e-3        # search bracket, volts either side of zero (full trim reaches ~110 mV at ff_hot, VINN 0.7 V)
+SAR_BITS = 15            # 500 mV / 2^15 = 0.0153 mV
 WARMUP = 8               # cycles before the first trial
 MAXSTEP = 100e-12        # largest transient step (see Run.start): 25 ps gave the same trip points to 0.01 mV
 
@@ -69,6 +69,7 @@ class Run:
         self.cycles = 0.0
         self.seconds = 0.0
         self.transient = True    # False for a deck with no transient (.noise)
+        self.result_names = []
         self.hsa = True          # ngspice's HSPICE compatibility; off where d_cosim runs
 
     # --- netlist -----------------------------------------------------------------------------
@@ -160,7 +161,9 @@ class Run:
         self.result(name)
 
     def result(self, vector):
-        self.control.append("echo \"RESULT %s = $&%s\"" % (vector, vector))
+        """Echoes the vector at the end of the run: an echo in the middle can interleave with
+        ngspice's own messages on the same line."""
+        self.result_names.append(vector)
 
     # --- run ---------------------------------------------------------------------------------
     def deck(self, title):
@@ -170,8 +173,9 @@ class Run:
         out += [".include %s" % (ROOT / p) for p in INCLUDES]
         out += self.lines
         out += [".control", "set num_threads=1"] + self.control
+        out += ["echo \"RESULT %s = $&%s ;\"" % (v, v) for v in self.result_names]
         if self.transient:
-            out += ["let tend = time[length(time) - 1]", "echo \"RESULT tend = $&tend\""]
+            out += ["let tend = time[length(time) - 1]", "echo \"RESULT tend = $&tend ;\""]
         out += [".endc", ".end", ""]
         return "\n".join(out)
 
@@ -195,7 +199,7 @@ class Run:
             raise BenchError("ngspice run %s failed (exit %d): %s; see %s"
                              % (tag, proc.returncode, "; ".join(errors[:3]), log))
         for l in proc.stdout.splitlines():
-            m = re.match(r"RESULT (\w+) = (\S+)", l)
+            m = re.match(r"RESULT (\w+) = (\S+) ;$", l)
             if m:
                 self.results[m.group(1)] = float(m.group(2))
         if self.transient:

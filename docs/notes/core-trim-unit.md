@@ -13,34 +13,36 @@ never floats. The schematic is written by xschem/kt_trim_array.py.
 
 | device | size (um) | reason |
 |---|---|---|
-| MC_U0..62, unit varactor | 0.42 x 0.36 | u = 0.90 fF at tt, 0.75 VDDA |
+| MC_U0..62, unit varactor | 0.42 x 0.42 | u = 1.07 fF at tt, 0.75 VDDA |
 | MN_DRV, plate pull-down | 0.42 / 0.22 | R C of a unit equal to the coarse element's |
 | MP_DRV, plate pull-up | 0.42 / 0.15 | holds the off plate at VDDA |
-| CCOARSE | 2.9 x 2.9 | coarse element at most 61.4 units at ss |
-| MC_C0, MC_C1 | 2.52 / 1.08, nf = 6 | MOS share of the coarse element, about 30 units |
+| CCOARSE | 3.1 x 3.1 | coarse element at most 61.0 units at ss_cold |
+| MC_C0, MC_C1 | 2.52 / 1.26, nf = 6 | MOS share of the coarse element, about 30 units |
 | MN_GND | 8 / 0.15, nf = 4 | 97 Ohm at ss_cold, R C 5 ps |
 | MN_SH, MP_SH (lvt) | 0.42 / 0.15, 0.42 / 0.35 | off short, conducts at mid-rail |
 
 ## Measured
 
 Schematic netlist, plain decks in the run folder: capacitance on X by .ac at 10 MHz, the
-series resistance of a switched element as Re(1/(Y_on - Y_off)) at 1 GHz, switch R_on by .op
-with 1 mV across, and the charge drawn while X falls from VDDA to VDDA/2 in 200 ps. Values
-are at X = VDDA / 0.75 VDDA / 0.5 VDDA. u is one unit; the mean of the 63 agrees within 0.1%.
+series resistance of a switched element as Re(1/(Y_on - Y_off)) at 1 GHz, and switch R_on by
+.op with 1 mV across. Values are at X = VDDA / 0.75 VDDA / 0.5 VDDA. The unit was first drawn
+at 0.42 x 0.36 (u = 0.90 fF at tt) and then enlarged to 0.42 x 0.42, with the coarse element
+scaled with it, because the trim range at ss_cold fell short (core-second-version.md); the
+table is for the sizes drawn now.
 
-| corner | u (fF) | off load (fF) | coarse / u | coarse / u, charge | unit R C (ps) | coarse R C (ps) |
-|---|---|---|---|---|---|---|
-| tt | 0.94 / 0.90 / 0.82 | 38.5 / 40.5 / 43.7 | 52.7 / 52.7 / 53.8 | 54.4 | 2.7 (4.0) | 4.8 |
-| ss_cold | 0.92 / 0.88 / 0.74 | 40.2 / 42.4 / 45.1 | 56.4 / 56.9 / 61.4 | 59.1 | 2.7 (4.0) | 5.0 |
-| ss_hot | 0.90 / 0.86 / 0.74 | 40.3 / 42.0 / 45.0 | 56.7 / 56.8 / 59.3 | 58.9 | 4.5 (7.8) | 7.8 |
-| ff_hot | 0.95 / 0.92 / 0.85 | 37.4 / 38.9 / 41.7 | 50.2 / 49.6 / 49.9 | 50.5 | 2.9 (4.5) | 5.5 |
+| corner | u (fF) | off load (fF) | coarse / u |
+|---|---|---|---|
+| tt | 1.11 / 1.07 / 0.97 | 41.0 / 43.3 / 46.9 | 52.3 / 52.3 / 53.6 |
+| ss_cold | 1.09 / 1.04 / 0.88 | 43.0 / 45.6 / 48.7 | 55.8 / 56.4 / 61.0 |
+| ss_hot | 1.07 / 1.02 / 0.88 | 43.2 / 45.1 / 48.5 | 56.1 / 56.5 / 58.9 |
+| ff_hot | 1.12 / 1.09 / 1.01 | 39.7 / 41.4 / 44.6 | 49.7 / 49.2 / 49.5 |
 
-The R C columns are switch R_on times the capacitance at VDDA. The figure in parentheses
-adds the varactor's own channel (the .ac series resistance). The switch R_on does not depend
-on X, because the plate switches only pass levels near VSSA. The channel's share grows by
-12% at VDDA/2, where u is 13% lower, so the product moves less than 10%. The coarse element
-never exceeds F = 63 units, so the boundary from m = 63 to 64 cannot gap, and it folds back
-by at most 13.4 units at ff_hot.
+At the first sizes the switch R_on times the capacitance at VDDA was 2.7-4.5 ps for a unit
+and 4.8-7.8 ps for the coarse element over the four corners (7.8 ps for a unit with its own
+channel at ss_hot); the switches are unchanged and the capacitors 17% larger, so the products
+are about 17% higher now, still well inside the 20 ps rule. The coarse element never exceeds
+F = 63 units, so the boundary from m = 63 to 64 cannot gap, and it folds back by at most 14
+units at ff_hot.
 
 ## Failures met
 
