@@ -1,13 +1,3 @@
-# Keatrip: netlists from the xschem leaf cells, the calibration logic, benches through signoff,
-# the demo and the tests.
-#   make netlists                 build/netlist/CELL.spice from xschem/CELL.sch (the kit's xschemrc)
-#   make cosim                    kt_cal for ngspice's d_cosim (build/cosim/kt_cal_cosim.so)
-#   make logic_bench              the Verilator bench of kt_cal ('failures = N')
-#   make sim BENCH=x CORNER=tt    one bench at one corner (signoff sim), while designing
-#   make demo                     one calibration and trip at the typical corner
-#   make signoff                  the whole sign-off: every row, corner, sample and planted fault
-#   make test                     the project's own checks, then the whole sign-off
-
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

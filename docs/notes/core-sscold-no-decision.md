@@ -17,7 +17,7 @@ CK is high): decides everywhere tried (tt 0.68 ns, ss_cold 1.1 V 1.66 ns) but th
 trigger stays ~2-3: trim step 2.9 mV at tt (law 53 mV per x), pre-trim sigma ~4.7 mV.
 (3) MOS kick capacitors (to cut MIM mismatch): too weak in depletion, ramp too slow.
 
-Proposed fix (needs the lead, it changes a convention): mirror the FIA: DP/DN reset to VDDA
+Proposed fix (it changes a convention of the architecture): mirror the FIA: DP/DN reset to VDDA
 and falling, lift capacitor on CRB, pMOS-input latch. The nMOS pair is then the one that
 must conduct, and lvt nfets conduct over 0.7-1.1 V at every corner (15 uA at 0.7 V,
 ss_cold, 3/0.5), while the pMOS pair's headroom only trims the gain.

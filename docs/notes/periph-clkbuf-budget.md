@@ -11,7 +11,7 @@ buffer's own share, and even that needs ~40 fF of internal switched capacitance,
 A faster sizing was tried (I1 4/8, I2 6/24, I4 4/11, I3 9/22): 103 ps at tt for 17 uA more, and the
 skew went to 38 ps at ss_hot. It was not kept.
 
-Status (round one): open. For the lead: the clock's share of the 150 uA budget has to count the load
+Status (round one): open. The clock's share of the 150 uA budget has to count the load
 capacitance of the core (or the core's clock loads come down); the decision-time budget should carry
 ~0.12 ns for the clock at tt, not 0.07.
 

@@ -45,5 +45,5 @@ settling (1 kOhm with ~300 fF per pin) adds about 0.1 mV of the opposite sign (o
 a 2 mV pre-step against 2.011 at 20 mV). The clock buffer moves it too: with the same latch, the buffer resized for the core's larger CK load
 (skew back inside 30 ps) reads 0.313 mV against 0.176 mV with the first sizing, whose CK edge was
 slower and CKB 30 ps early. The core's new CK-to-DP/DN kickback capacitors make the core's memory
-depend on the CK edge; the cause inside the core was not traced. Open, for the core's designer and
-the lead: the row input_hysteresis (0.1 mV) is still missed at tt.
+depend on the CK edge; the cause inside the core was not traced. Open for the core:
+the row input_hysteresis (0.1 mV) is still missed at tt.
