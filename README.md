@@ -75,7 +75,9 @@ the twelve points is 3.11, against the plan's 2.45 (docs/notes/core-second-versi
 comes from CK through a delay; the gain-referenced CKL of the plan is not built
 (docs/notes/core-ckl-replica-attempts.md).
 
-Cost of the benches (R13): the whole sign-off took 26 minutes on 8 cores (193 CPU minutes).
+Cost of the benches (R13): the whole sign-off took 26 minutes on 8 cores (193 CPU minutes), and
+`.ci/run` on a clean clone of commit 98c1ae5 with an empty HOME took 1,828 s for `make test`,
+ending SIGNOFF OPEN with the same figures.
 
 | bench | runs | simulated cycles per run | seconds per cycle |
 |---|---|---|---|
