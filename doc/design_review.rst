@@ -168,7 +168,7 @@ project row or a budget, low where it only costs time or margin.
      - medium
      - VMID near Vtn + 0.5 V
      - trim_law and noise at ff_hot 1.1 V (gain at CKL); Vds - Vdsat not printed yet
-     - VMID 1.03-1.06 V; gain at CKL at ff_hot 1.1 V is 2.3; Vds - Vdsat not printed (pending operating_points)
+     - VMID 1.06-1.08 V (operating point of kt_vmid at the four corners); gain at CKL at ff_hot 1.1 V is 2.3; Vds - Vdsat not printed (pending operating_points)
    * - W4
      - Plate re-centring puts 51 fC on DP/DN at ss_cold 1.1 V
      - high

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {kt_clkbuf: CK/CKB for the FIA, CKL for the latch, CKR for the retiming flop, CKP/CKPB refill pulse} -600 -700 0 0 0.3 0.3 {}
+T {kt_clkbuf: CK/CKB for the FIA, CKL for the latch, CKR for the retiming flop, CKP/CKPB refill pulse, CKE/CKEB FIA window} -600 -700 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -600 -560 0 0 {name=p1 lab=CLK}
 C {devices/opin.sym} 1900 -520 0 0 {name=p2 lab=CK}
 C {devices/opin.sym} 1900 -480 0 0 {name=p3 lab=CKB}
@@ -191,7 +191,7 @@ T {I2 3/1.5: CK (FIA reset gates, follower switch, E chain, ~10 fF)} 240 -380 0 
 T {always-on gate: stands in for I1 so CKB also passes two stages} -60 300 0 0 0.2 0.2 {}
 T {I3: CKB; IR: CKR in phase with CK} 240 300 0 0 0.2 0.2 {}
 T {D1, D2 at L = 0.5: CKL follows CK by ~0.4 ns at tt,
-the time the FIA takes to a gain of ~5} 560 -380 0 0 0.2 0.2 {}
+where the FIA's gain is 2.0-2.6 at tt} 560 -380 0 0 0.2 0.2 {}
 T {CKL driver 3/1.5: latch tail and reset gates (~20 fF)} 1040 -380 0 0 0.2 0.2 {}
 T {E chain at L = 0.5: ~0.4 ns, the refill pulse width} 560 300 0 0 0.2 0.2 {}
 T {CKP = NOR(CK, E3): high for the E chain's delay after CK falls} 1240 320 0 0 0.2 0.2 {}

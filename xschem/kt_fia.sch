@@ -141,16 +141,17 @@ C {devices/lab_pin.sym} -180 190 0 0 {name=l95 lab=DP}
 C {devices/lab_pin.sym} -220 220 0 0 {name=l96 lab=CKB}
 C {devices/lab_pin.sym} -180 250 0 0 {name=l97 lab=DN}
 C {devices/lab_pin.sym} -180 220 0 0 {name=l98 lab=VSSA}
-T {p pair, lvt, 1.5x the n width: its start current matches the n pair's,
-so DP/DN's common mode stays near VMID; two halves a side (common centroid)} 140 -360 0 0 0.2 0.2 {}
+T {p pair, lvt, 1.5x the n width: its start current comes near the n pair's,
+so DP/DN's common mode stays within about 0.1 V of VMID; two halves a side (common centroid)} 140 -360 0 0 0.2 0.2 {}
 T {n pair, lvt 4/0.5 per half: conducts at VINN 0.7 V at ss_cold;
-8 um2 a side for offset} 140 60 0 0 0.2 0.2 {}
+4 um2 a side for offset} 140 60 0 0 0.2 0.2 {}
 T {tail switches, closed from CK rising to CKL rising (CKE): open in reset, so the pairs
 draw nothing, and open once the latch fires, so DP/DN hold while it decides} 440 200 0 0 0.2 0.2 {}
 T {reservoir ~100 fF: floats while CK is high
 and feeds both pairs} 960 -180 0 0 0.2 0.2 {}
 T {plate replicas: after the refill pulse they bring CRT down to INN + Vsg
-and CRB up to INN - Vgs, so the island starts balanced (halves on INP and INN)} 1260 -300 0 0 0.2 0.2 {}
+and CRB up to INN - Vgs, so the island starts balanced (halves on INP and INN);
+p replicas at L = 1 start CRT higher, leaving the p pair room above DP/DN at ff_hot 0.7 V} 1260 -300 0 0 0.2 0.2 {}
 T {refill to the rails in the 0.4 ns pulse after CK falls} 1160 360 0 0 0.2 0.2 {}
 T {reset to VMID and equalise while CK is low: lvt transmission gates,
 since an nMOS alone barely conducts at VMID at ss_cold; small for little charge injection} -360 300 0 0 0.2 0.2 {}

@@ -71,7 +71,7 @@ T {reset 2/0.15: LP/LN back to VDDA with full trim
 within the low phase at ss_cold} 760 -340 0 0 0.2 0.2 {}
 T {cross-coupled 8/0.15 and 3/0.15: regenerate
 the ~250 fF of full trim within the decision budget at ss_cold} 560 -180 0 0 0.2 0.2 {}
-T {inputs, lvt 8/0.15: at VMID (Vtn + ~0.4 V)
+T {inputs, lvt 8/0.15: at VMID (Vtn + ~0.5 V at tt)
 they still conduct when the FIA's common mode sags} 560 -10 0 0 0.2 0.2 {}
 T {tail 6/0.15, fired by CKL} 460 220 0 0 0.2 0.2 {}
 T {inner reset 0.42/0.15: SP/SN back to VDDA in reset, so no decision

@@ -68,6 +68,6 @@ C {devices/lab_pin.sym} 500 -30 0 0 {name=l45 lab=VSSA}
 T {bias ~6.5 uA from a high-poly resistor: it moves far less over the corners
 than a pMOS source; no start-up circuit is needed} 260 -300 0 0 0.2 0.2 {}
 T {ten lvt 0.42/0.15 in series, gates on VMID: a long diode built of the latch inputs'
-short devices, so VMID follows their threshold (1.03-1.06 V over the corners) and stays
+short devices, so VMID follows their threshold (1.06-1.08 V over the corners) and stays
 low enough for the p pair at VINN 0.7 V at ff_hot} 260 -120 0 0 0.2 0.2 {}
 T {200 fF: holds VMID while DP/DN reset onto it} 560 -100 0 0 0.2 0.2 {}

@@ -13,3 +13,6 @@ with the search's bracket. LP/LN also came back only to 1.49 V through 1 um rese
 DP/DN are reset and equalised through lvt transmission gates (nMOS 0.84/0.15 on CKB, pMOS
 0.84/0.35 on CK, equaliser 1 um), and the latch's reset pMOS are 2 um. After the change the
 trip point at code 0 without mismatch reads -0.06 to -0.33 mV at the four corners.
+
+The figures are from single `signoff sim` runs of trim_law while designing; the sign-off run of
+commit 8bace27 (README) is the state now.

@@ -14,3 +14,6 @@ kt_clkbuf). Once the latch fires, the island floats off the pairs and DP/DN hold
 difference and common mode while the latch decides. The latch then decided at every tt and
 ss_hot point in 1.1-1.2 ns from CLK; the gain that the trim sees is the gain at CKL, by
 construction.
+
+The figures are from plain decks of the FIA, latch and clock buffer while designing, not kept
+in the repository; the sign-off run of commit 8bace27 (README) is the state now.

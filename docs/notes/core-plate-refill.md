@@ -20,3 +20,6 @@ After it the followers pull CRT down and CRB up, which is their strong direction
 a density set by the remaining reset time. The pairs' start current is then the followers'
 density times the width ratio, which tracks over the corners. The common-mode error at CKL
 fell to -0.04 to -0.1 V at tt (VINN 0.7 to 1.1 V).
+
+The figures are from plain decks of the FIA, latch and clock buffer while designing, not kept
+in the repository; the sign-off run of commit 8bace27 (README) is the state now.

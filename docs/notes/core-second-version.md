@@ -22,7 +22,9 @@ The trim_law bench puts an ideal capacitor on LP (x times LP's own capacitance i
 code 0 and finds the trip point at x = 0, 0.25 and 1.5 at VINN 0.7, 0.9 and 1.1 V. It prints
 the slope (trip-point shift per unit x, from the first two points), the shift at x = 1.5, the
 FIA's gain at CKL (DP - DN when CKL crosses 10% of VDDA, from two runs 0.5 mV either side of
-the trip point) and their product, the latch's own law. Sign-off run of 25 Dec 2026 (README):
+the trip point) and their product, the latch's own law. Sign-off run of commit 8bace27 (README). The attempts below were single
+runs of the benches through `signoff sim` at the commits between, nominal circuit unless a
+sample count is given.
 
 | corner | C_LP (fF) | slope, mV per unit x (0.7 / 0.9 / 1.1 V) | gain at CKL | latch's own law (mV) |
 |---|---|---|---|---|
@@ -47,7 +49,7 @@ The trim budget's weakest point is ss_cold, where trim_range needs 20 mV each wa
 | 2 | unit 0.90 to 1.07 fF, coarse scaled | 18.2 mV, worst of 20 samples | ff_hot 0.7 V still collapsed |
 | 3 | diode of eight short lvt devices in series (1.03-1.06 V), latch inner reset, stronger cross pair | 16.0 mV | ff_hot 0.7 V mended (slope 38), decisions at ss complete |
 | 4 | unit 1.07 to 1.6 fF, coarse scaled | 15.7 mV | no gain: the shift saturates; decision at ss_cold 0.7 V lost |
-| 5 | ten devices in series, unit back to 1.07 fF | 18.7 mV (14.65 worst of 20) | shipped |
+| 5 | ten devices in series (1.06-1.08 V), unit back to 1.07 fF | 18.7 mV (14.65 worst of 20) | shipped |
 
 The shift at full trim at ss_cold does not grow with the unit because the latch's input pair
 is near weak inversion there, where the imbalance it can balance grows with the logarithm of

@@ -13,7 +13,12 @@ ss_cold fell to 11 mV at x = 1.5.
 ## Fix
 
 The diode is now fed by a 150 um high-poly resistor (about 6.5 uA), whose current moves far
-less over the corners: VMID is 0.85-0.97 V across the four corners with a 0.42/1.5 to 0.42/3
-diode. The ff_hot 0.7 V point still has the lowest gain (0.6-1.0 at CKL) and the steepest trim
-law; it is the strongest point of the trim budget and the first row to give way (trim_step at
-ff_hot), as the plan orders.
+less over the corners. With a 0.42/3 lvt diode VMID read 1.00-1.12 V; the diode is now ten
+lvt 0.42/0.15 devices in series, built of the latch inputs' own short device, and VMID reads
+1.06-1.08 V at the four corners (operating point of kt_vmid with the sign-off's corner
+headers). With it the ff_hot 0.7 V slope fell from 91 to 44 mV per unit of load (sign-off run
+of commit 8bace27). That point still has the lowest gain at CKL (1.5) and the steepest trim
+law; it is the strongest point of the trim budget, and trim_step there gives way first, as the
+plan orders.
+
+The figures of the failure are from single `signoff sim` runs of trim_law while designing.

@@ -11,3 +11,5 @@ In reset the pairs conducted from DP/DN, which are held at VMID, and pulled VMID
 
 The NOR drives CKE (high from CK rising to CKL rising) and the inverter CKEB. A probe of CKE
 across one cycle (low in reset, high for 0.4 ns after CK rises) is the check.
+
+The figures are from a plain deck of the clock buffer, FIA, VMID and latch while designing.
