@@ -1,24 +1,4 @@
 #!/usr/bin/env python3
-"""calibrate: one start-up calibration on transistors, the logic in d_cosim under Verilator
-(specification rows residual_offset_transistors, cal_done_cycles_transistors; architecture, Benches
-and methods; design review R1, R15).
-
-One mismatch sample, one transient, kt_cal (build/cosim/kt_cal_cosim.so) driving the enables:
-1. The noise estimate of this sample and corner (benches/lib/noise_est.py) sets the sigma of the
-   seeded input noise.
-2. RESET high, no noise: kt_cal loads TRIM_INIT on falling edges. A binary search over codes on the
-   decision at zero input finds the two neighbouring codes between which the trip point changes
-   sign; their trip points are searched, and the one nearer zero is the best code.
-3. TRIM_INIT = best code eight codes away, on the side whose path to the best code crosses no coarse
-   boundary (finding R15). RESET low and CAL_EN high together: kt_cal synchronises CAL_EN and
-   searches, with a seeded gaussian source of the noise sigma in series with INP between the input
-   switches and the core, stepping while CLK is low (finding R1: the bench top kt_comparator_inj).
-   It runs to CAL_DONE or 1,100 cycles.
-4. Noise off, CAL_EN low; the residual offset is the noise-free trip point at the final code.
-Figures: residual_mv, done_cycles (1,100 when CAL_DONE never rose), noise_mv, start_code, best_code,
-final_code, moves, windows, window_share (share of windows with a count in 1..21), how the search
-ended (ended_window, ended_reversal, ended_range_end), cycles and seconds per cycle.
-"""
 import bisect
 import math
 import sys

@@ -1,8 +1,6 @@
 kt_inswitch on-resistance: every on-path over input 0.7 to 1.1 V
-* Each copy of kt_inswitch measures its paths: a 10 uA test current is drawn from the output, so
-* R_on = (input level - output level) / 10 uA, swept over the input range by one DC sweep.
-* The other input of each copy sits 50 mV away, so a path wired to the wrong input reads ~5 kOhm.
-* Models, temperature, threads and the kt_inswitch netlist come from signoff; supplies from {vdd}.
+* R_on = (input - output) / itest; the other input sits voff away, so a path wired to the
+* wrong input reads about 5 kOhm
 .param itest=10u voff=0.05
 Vdd vdda 0 {vdd}
 Vss vssa 0 0

@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""noise: input-referred noise of the comparator, an estimate from .noise (specification row
-input_noise); the method is in benches/lib/noise_est.py. Figure: vn_rms_mv.
-"""
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))

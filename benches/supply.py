@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""supply: mean VDDA current at 200 MHz (specification row supply_current): full trim on one side
-(code +K), its trip point found, then the input alternating 10 mV either side of it every cycle for
-120 cycles; the mean current into VDDA over the last 100. The logic's supply is not in this bench.
-"""
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))

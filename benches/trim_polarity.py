@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""trim_polarity: each trim array acts on its own side (a short bench; it guards the planted fault
-that swaps the two arrays between LP and LN).
-
-Trip points at codes -8, 0 and +8 of the nominal circuit. Code +8 loads LP and must raise the trip
-point, code -8 loads LN and must lower it.
-Figures: polarity_mv = min(trip(+8) - trip(0), trip(0) - trip(-8)) (project row trim_polarity,
-at least 1 mV), up8_mv, down8_mv.
-"""
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))

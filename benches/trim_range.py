@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""trim_range: trip points at code 0 and at both full codes (+K, -K) of one mismatch sample.
-
-Figures (specification rows trim_range_up, trim_range_down, trim_covers_offset, pretrim_offset_sigma):
-  up_mv      trip(+K) - trip(0): the shift the LP-side array gives (k > 0 raises the trip point)
-  down_mv    trip(0) - trip(-K)
-  cover_mv   min(trip(+K), -trip(-K)): the margin by which the two full codes bracket zero
-  pretrim_mv trip(0), the pre-trim offset (signoff takes its sigma over the samples)
-"""
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))

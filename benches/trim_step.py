@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""trim_step: the checked trim steps of the nominal circuit (architecture, Trim code and arrays).
-
-On each side, with m the code magnitude and F fine units: the first and last fine step with the
-coarse element off (m 0->1, F-1->F) and with it on (F+1->F+2, 2F->2F+1), and the boundary step
-F->F+1. Every step is taken in the direction in which that side trims (the LP side raises the trip
-point, the LN side lowers it). A fine step counts by its magnitude; a boundary step counts by its
-forward part (a gap), and one that folds back is printed (fold_*_mv < 0) and does not count.
-
-Figures: max_step_mv (specification row trim_step), the ten steps, fold_p_mv, fold_n_mv.
-"""
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))

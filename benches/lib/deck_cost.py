@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Post script of the plain decks: prints the run's cost. The deck prints 'cycles = N' (simulated
-5 ns cycles) when it runs a transient; a deck with none (a DC sweep) prints nothing and counts 0.
-The run's wall time is the time from signoff writing the deck ($SIGNOFF_DIR/run.sp) to ngspice's
-last line in run.log. Prints cycles (when the deck printed none) and sec_per_cycle; exits 1 when
-either file is missing."""
 import os
 import re
 import sys

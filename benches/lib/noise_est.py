@@ -1,23 +1,3 @@
-"""Input-referred noise of the comparator, estimated from .noise (architecture, Benches and methods;
-design review, finding R14). Used by the noise bench and by the calibrate bench (whose seeded input
-noise has this sigma).
-
-1. A transient of the whole macro (code 0) finds the trip point, then runs one judged cycle 0.5 mV
-   above and one 0.5 mV below it. From these: the latch trigger time t_trig (CKL rises), the
-   FIA integration time t_int = t_trig - t(CK rises), the FIA gain at latch trigger
-   G_t = d(DP - DN)/d(VIN) at t_trig, and the operating points: the FIA's reservoir plates and
-   outputs at mid-integration (t_int / 2), and DP, DN at t_trig.
-2. .noise of the input path (1 kOhm sources, kt_inswitch, kt_fia) frozen at the mid-integration
-   point: the reservoir plates held by DC sources, DP and DN held by 0 V sources whose current
-   difference is the output (the FIA is a transconductor integrating on its load; the input-referred
-   density does not depend on that load). Integrated from 100 kHz to 1/(2 t_int), the noise
-   bandwidth of an integration over t_int.
-3. .noise of kt_latch at its trigger point (DP, DN held at their values at t_trig, LP and LN held
-   0.3 V below VDDA), referred to its inputs, integrated the same way, and referred to the
-   comparator's input through G_t (not the FIA's static gain: finding R14).
-vn = sqrt(v_fia^2 + (v_latch / G_t)^2). Noise runs use the sparse solver (kit notes: KLU breaks
-.noise).
-"""
 import math
 from pathlib import Path
 
