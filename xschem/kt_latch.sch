@@ -12,7 +12,7 @@ C {devices/opin.sym} 1900 -440 0 0 {name=p4 lab=LP}
 C {devices/opin.sym} 1900 -400 0 0 {name=p5 lab=LN}
 C {devices/iopin.sym} -600 -360 0 0 {name=p6 lab=VDDA}
 C {devices/iopin.sym} -600 -320 0 0 {name=p7 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MP_RSTP L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MP_RSTP L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -270 0 0 {name=l1 lab=LP}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l2 lab=CKL}
 C {devices/lab_pin.sym} 120 -330 0 0 {name=l3 lab=VDDA}
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 520 -270 0 0 {name=l9 lab=LN}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l10 lab=LP}
 C {devices/lab_pin.sym} 520 -330 0 0 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} 520 -300 0 0 {name=l12 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MP_RSTN L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MP_RSTN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -270 0 0 {name=l13 lab=LN}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l14 lab=CKL}
 C {devices/lab_pin.sym} 720 -330 0 0 {name=l15 lab=VDDA}
@@ -57,22 +57,35 @@ C {devices/lab_pin.sym} 420 150 0 0 {name=l33 lab=TS}
 C {devices/lab_pin.sym} 380 180 0 0 {name=l34 lab=CKL}
 C {devices/lab_pin.sym} 420 210 0 0 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l36 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -60 0 0 {name=MP_RSTSP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -60 0 0 {name=MP_RSTSP L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l37 lab=SP}
 C {devices/lab_pin.sym} 80 -60 0 0 {name=l38 lab=CKL}
 C {devices/lab_pin.sym} 120 -90 0 0 {name=l39 lab=VDDA}
 C {devices/lab_pin.sym} 120 -60 0 0 {name=l40 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -60 0 0 {name=MP_RSTSN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -60 0 0 {name=MP_RSTSN L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l41 lab=SN}
 C {devices/lab_pin.sym} 680 -60 0 0 {name=l42 lab=CKL}
 C {devices/lab_pin.sym} 720 -90 0 0 {name=l43 lab=VDDA}
 C {devices/lab_pin.sym} 720 -60 0 0 {name=l44 lab=VDDA}
-T {reset 2/0.15: LP/LN back to VDDA with full trim
-within the low phase at ss_cold} 760 -340 0 0 0.2 0.2 {}
+T {reset 4/0.15: LP/LN back to VDDA with full trim within the
+low phase at ss_cold (2/0.15 left a memory of the last decision)} 760 -340 0 0 0.2 0.2 {}
 T {cross-coupled 8/0.15 and 3/0.15: regenerate
 the ~250 fF of full trim within the decision budget at ss_cold} 560 -180 0 0 0.2 0.2 {}
 T {inputs, lvt 8/0.15: at VMID (Vtn + ~0.5 V at tt)
 they still conduct when the FIA's common mode sags} 560 -10 0 0 0.2 0.2 {}
 T {tail 6/0.15, fired by CKL} 460 220 0 0 0.2 0.2 {}
-T {inner reset 0.42/0.15: SP/SN back to VDDA in reset, so no decision
-leaves its sign on the next (the cross nMOS alone leave them below VDDA - Vt)} 760 -100 0 0 0.2 0.2 {}
+T {inner reset 1.5/0.15: SP/SN back to VDDA in reset, so no decision
+leaves its sign on the next (0.42/0.15 left part of it at ss_cold)} 760 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 180 0 0 {name=MN_KP L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 150 0 0 {name=l45 lab=CKL}
+C {devices/lab_pin.sym} 80 180 0 0 {name=l46 lab=DP}
+C {devices/lab_pin.sym} 120 210 0 0 {name=l47 lab=CKL}
+C {devices/lab_pin.sym} 120 180 0 0 {name=l48 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 700 180 0 0 {name=MN_KN L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 150 0 0 {name=l49 lab=CKL}
+C {devices/lab_pin.sym} 680 180 0 0 {name=l50 lab=DN}
+C {devices/lab_pin.sym} 720 210 0 0 {name=l51 lab=CKL}
+C {devices/lab_pin.sym} 720 180 0 0 {name=l52 lab=VSSA}
+T {kick cancel 1/0.5, gate on DP/DN, channel on CKL: as CKL rises it gives
+DP/DN back the charge that the input pair's gates take when the tail fires,
+so their common mode stays near VMID while the latch decides} 120 240 0 0 0.2 0.2 {}
