@@ -4,7 +4,7 @@
 
 At ss_cold the decision bench found no decision within the high phase at full trim 1 mV
 beyond the trip point (VINN 0.7 and 1.1 V), and with a trial after ten decisions of each
-sign (a design bench, the trip point searched after ten cycles 20 mV above it, then 20 mV
+sign (a scratch bench, not kept: the trip point searched after ten cycles 20 mV above it, then 20 mV
 below it, one settling and one judged cycle per trial) the two trip points differed by
 1.22 mV at code -127 and 0.31 mV at +127 (ss_cold, VINN 0.9 V, nominal). A difference of more
 than 1 mV turns the decision bench's check 1 mV beyond the trip point into a wrong decision.
@@ -51,5 +51,5 @@ After the fix (nominal unless stated):
 - noise at ff_hot VINN 0.7 V: 1.24 mV (before 1.40).
 - trim_step at ss_hot VINN 0.7 V: 0.92 mV (before 0.854): the first fine step grew with the law.
 
-Runs: `signoff sim` of the design benches and decision, trim_range, trim_step and noise at
+Runs: `signoff sim` of that scratch bench and of decision, trim_range, trim_step and noise at
 the corners named, on commit 4550fc2 with the latch changed (the change is the next commit).
