@@ -1,17 +1,30 @@
 import math
 from pathlib import Path
 
-from keabench import PERIOD, BenchError, Run
+from keabench import F, PERIOD, BenchError, Run, env
 
 HOLD_DROP = 0.3        # V below VDDA: latch trigger
 F_LOW = 1e5            # Hz: lower end of the integration
+
+
+def fia_net(name):
+    """The FIA's inner net inside kt_core: x1/n of the schematic is x1_n in the extracted core,
+    which signoff supplies as one flat subcircuit."""
+    flat = ".subckt kt_core " in Path(env("SIGNOFF_NETLIST")).read_text().lower()
+    return ("xfia_%s" if flat else "xfia.%s") % name
+
+
+def core_instance(name, enables="en0"):
+    """kt_core with every trim enable on one node (code 0)."""
+    return ("%s inp inn ck ckb cke ckeb ckp ckpb ckl vmid lp ln %s vdda 0 kt_core"
+            % (name, " ".join([enables] * (2 * F + 2))))
 
 
 def transient(bench):
     run = Run(bench)
     core = "xdut.xcore"
     run.saves += ["xdut.ck", "xdut.ckl", core + ".dp", core + ".dn",
-                  core + ".xfia.crt", core + ".xfia.crb"]
+                  core + "." + fia_net("crt"), core + "." + fia_net("crb")]
     run.fixture()
     run.start()
     run.set_code(0)
@@ -28,7 +41,7 @@ def transient(bench):
             "meas tran dd_%s find ddiff at=$&ttrig_%s" % (tag, tag),
             "let tmid_%s = (tck_%s + ttrig_%s) / 2" % (tag, tag, tag),
         ]
-        for node, name in (("xfia.crt", "crt"), ("xfia.crb", "crb"), ("dp", "dpm"), ("dn", "dnm")):
+        for node, name in ((fia_net("crt"), "crt"), (fia_net("crb"), "crb"), ("dp", "dpm"), ("dn", "dnm")):
             run.control.append("meas tran %s_%s find v(%s.%s) at=$&tmid_%s" % (name, tag, core, node, tag))
         for node, name in (("dp", "dpt"), ("dn", "dnt")):
             run.control.append("meas tran %s_%s find v(%s.%s) at=$&ttrig_%s" % (name, tag, core, node, tag))
@@ -82,29 +95,35 @@ def estimate(bench):
     """Returns (vn_mv, details, runs)."""
     op, tran = transient(bench)
     f_max = 1.0 / (2.0 * op["t_int"])
+    # the input path and the whole core at mid-integration, the FIA's plates and DP/DN held at
+    # their operating points, the latch in reset; out = the FIA's differential output current
     fia_lines = [
-        "vdda vdda 0 {vdd}",
+        "vdda vdda 0 {vdd}", "ven0 en0 0 0",
         "vck ck 0 {vdd}", "vckb ckb 0 0", "vcke cke 0 {vdd}", "vckeb ckeb 0 0", "vckp ckp 0 0", "vckpb ckpb 0 {vdd}",
-        "vshort short 0 0",
+        "vckl ckl 0 0", "vshort short 0 0",
         "vvmid vmid 0 %.6g" % ((op["dpm"] + op["dnm"]) / 2),
         "vvinn vinn_s 0 {vcm}",
         "vdiff vinp_s vinn_s dc 0 ac 1",
         "rinp vinp_s vinp 1k", "rinn vinn_s vinn 1k",
         "xsw vinp vinn short inp inn vdda 0 kt_inswitch",
-        "xfia inp inn ck ckb cke ckeb ckp ckpb vmid dp dn vdda 0 kt_fia",
-        "vcrt xfia.crt 0 %.6g" % op["crt"], "vcrb xfia.crb 0 %.6g" % op["crb"],
-        "vdp dp 0 %.6g" % op["dpm"], "vdn dn 0 %.6g" % op["dnm"],
+        core_instance("xc"),
+        "vcrt xc.%s 0 %.6g" % (fia_net("crt"), op["crt"]), "vcrb xc.%s 0 %.6g" % (fia_net("crb"), op["crb"]),
+        "vdp xc.dp 0 %.6g" % op["dpm"], "vdn xc.dn 0 %.6g" % op["dnm"],
         "hout out 0 poly(2) vdp vdn 0 1 -1",
     ]
     fia = _noise_run(bench, "noise_fia", fia_lines, "v(out)", "vdiff")
     v_fia = _integrate(fia.dir / "noise_fia.psd", f_max)
     hold = "%.6g" % (float(fia.vdd) - HOLD_DROP)
+    # the whole core with CKL high and the FIA's tails open, DP/DN held at their values at the
+    # trigger, LP/LN held near the top of their fall; out = the latch's differential current
     latch_lines = [
-        "vdda vdda 0 {vdd}",
-        "vckl ckl 0 {vdd}",
-        "vdpb dpb 0 %.6g" % op["dpt"], "vdnb dn 0 %.6g" % op["dnt"],
-        "vdiff dp dpb dc 0 ac 1",
-        "xl dp dn ckl lp ln vdda 0 kt_latch",
+        "vdda vdda 0 {vdd}", "ven0 en0 0 0",
+        "vck ck 0 {vdd}", "vckb ckb 0 0", "vcke cke 0 0", "vckeb ckeb 0 {vdd}", "vckp ckp 0 0", "vckpb ckpb 0 {vdd}",
+        "vckl ckl 0 {vdd}", "vvmid vmid 0 %.6g" % ((op["dpt"] + op["dnt"]) / 2),
+        "vinp inp 0 {vcm}", "vinn inn 0 {vcm}",
+        core_instance("xc"),
+        "vdpb dpb 0 %.6g" % op["dpt"], "vdnb xc.dn 0 %.6g" % op["dnt"],
+        "vdiff xc.dp dpb dc 0 ac 1",
         "vlp lp 0 %s" % hold, "vln ln 0 %s" % hold,
         "hout out 0 poly(2) vlp vln 0 1 -1",
     ]
