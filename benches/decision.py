@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""decision: latch decision time at full trim, 1 mV beyond the trip point (specification row
-decision_time): each side at full trim (+K, -K), its trip point found, then the input set 1 mV above
-and 1 mV below it; the time from the CLK pin's rising edge at 50% to |LP - LN| reaching VDDA/2 in the
-judged cycle. The slowest of the four is t_dec_ns. A decision that does not form within the high
-phase, or goes the wrong way, fails the run.
-"""
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
@@ -12,6 +6,9 @@ from keabench import K, PERIOD, Run, main
 
 
 def body():
+    """Each side at full trim, its trip point found, then 1 mV above and below it: the time from
+    the CLK pin's rising edge at 50% to |LP - LN| at VDDA/2 in the judged cycle; the slowest
+    of the four. A decision the wrong way fails the run."""
     run = Run("decision")
     run.saves += ["xdut.lp", "xdut.ln"]
     run.fixture()

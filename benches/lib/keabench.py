@@ -1,19 +1,3 @@
-"""Keatrip command benches: one transient per run, driven from ngspice's control language.
-
-signoff runs a command bench once for each corner and sample, in the project's root, with
-SIGNOFF_DIR (the run folder), SIGNOFF_HEADER (models, corner, seed, vdd, vcm) and SIGNOFF_NETLIST
-(the leaf cells) set. A bench builds one deck from the fixture below, runs ngspice once in
-SIGNOFF_DIR (one thread), reads the lines it echoed, and prints its figures as 'name = number'.
-
-The trip point (specification, Definitions) is found by successive approximation inside one
-transient (architecture, Benches and methods): the differential input is the DC value of the source
-vdiff (VINP = VINN + vdiff), altered while CLK is low; one settling and one judged cycle per step;
-14 steps over +/-160 mV resolve 0.0195 mV. No fresh operating point per step. A search whose bracket
-ends at its limits did not find a trip point: the run fails.
-
-Anything that goes wrong (an ngspice error, a result not echoed, a railed search) raises, and the
-bench exits non-zero: a run that can't be judged never passes.
-"""
 import os
 import re
 import subprocess
@@ -29,6 +13,8 @@ SAR_SPAN = 250e-3        # search bracket, volts either side of zero (full trim 
 SAR_BITS = 15            # 500 mV / 2^15 = 0.0153 mV
 WARMUP = 8               # cycles before the first trial
 MAXSTEP = 100e-12        # largest transient step (see Run.start): 25 ps gave the same trip points to 0.01 mV
+PROOF_MV = 1.0           # proof of decision: trials this far either side of a found trip point
+PROOF_TRIALS = 4
 
 # ngspice's constants plot owns short names (c, e, i, k, pi, ...): control vectors here never use them.
 
@@ -54,12 +40,13 @@ def enable_nodes():
 class Run:
     """One ngspice deck and its results."""
 
-    def __init__(self, bench):
+    def __init__(self, bench, folder=None, header=None, vdd=None):
+        """folder, header, vdd: another corner's, for a bench that runs several corners itself."""
         self.bench = bench
-        self.dir = Path(env("SIGNOFF_DIR"))
-        self.header = Path(env("SIGNOFF_HEADER"))
+        self.dir = Path(folder or env("SIGNOFF_DIR"))
+        self.header = Path(header or env("SIGNOFF_HEADER"))
         self.netlist = Path(env("SIGNOFF_NETLIST"))
-        self.vdd = float(env("SIGNOFF_VDD"))
+        self.vdd = float(vdd or env("SIGNOFF_VDD"))
         self.vcm = float(os.environ.get("SIGNOFF_VCM", "0.9"))
         self.vth = self.vdd / 2
         self.lines = []          # netlist lines of the bench
@@ -70,6 +57,8 @@ class Run:
         self.seconds = 0.0
         self.transient = True    # False for a deck with no transient (.noise)
         self.result_names = []
+        self.searches = []       # every search proves its decisions (see search)
+        self.transients = 0
         self.hsa = True          # ngspice's HSPICE compatibility; off where d_cosim runs
 
     # --- netlist -----------------------------------------------------------------------------
@@ -106,11 +95,18 @@ class Run:
         truncation-error control refines the edges and the regeneration below it."""
         if maxstep is None:
             maxstep = float(os.environ.get("KEATRIP_MAXSTEP", MAXSTEP))
+        # A later transient (a new temperature or supply) starts from a fresh operating point in
+        # a new plot: control vectors do not carry over, results and end times are kept as
+        # variables. 'delete all' also drops the save list, so it is given again.
+        if self.transients:
+            self.control += ["let tprev = time[length(time) - 1]",
+                             "set rv_tend%d = \"$&tprev\"" % (self.transients - 1), "delete all"]
+        self.transients += 1
         self.control += [
             "save %s" % " ".join(self.saves),
-            "let tstop = %g" % first_stop,
             "stop when time = %g" % first_stop,
             "tran %g %g 0 %g" % (maxstep, tmax, maxstep),
+            "let tstop = %g" % first_stop,
         ]
         # warm-up: the reservoir, the latch and the switches reach their periodic state before
         # the first trial (the first search otherwise starts from the operating point)
@@ -142,8 +138,14 @@ class Run:
                bits=SAR_BITS, sense=1):
         """Successive approximation of the input of `source` at which the decision on `node`
         changes; the result (mV) is echoed as `name`. pre: (value, cycles) applied before each trial
-        (the hysteresis bench). sense = -1 where a higher input gives decision 0."""
-        self.control += ["let lo = %g" % (center - span), "let hi = %g" % (center + span),
+        (the hysteresis bench). sense = -1 where a higher input gives decision 0. center: volts, or a
+        control expression in volts."""
+        if isinstance(center, str):
+            self.control.append("let mid0 = %s" % center)
+            center = "mid0"
+        else:
+            center = "(%g)" % center
+        self.control += ["let lo = %s - %g" % (center, span), "let hi = %s + %g" % (center, span),
                          "let step = 0", "while step lt %d" % bits, "let mid = (lo + hi) / 2"]
         if pre:
             value, cycles = pre
@@ -156,13 +158,39 @@ class Run:
         self.control += ["if %s" % up, "let hi = mid", "else", "let lo = mid", "end",
                          "let step = step + 1", "end",
                          "let %s = (lo + hi) / 2 * 1000" % name,
-                         "if abs(%s - %g) gt %g" % (name, center * 1000, span * 1000 - 0.5),
+                         "if abs(%s - %s * 1000) gt %g" % (name, center, span * 1000 - 0.5),
                          "echo \"SEARCH_RAILED %s\"" % name, "quit", "end"]
         self.result(name)
+        self.prove(name, source, node, settle, pre, sense)
+
+    def prove(self, name, source, node, settle, pre, sense):
+        """Trials PROOF_MV either side of the found point, alternating, the first opposite to the
+        search's last decision; each must read its own way. A latch that stops deciding leaves
+        the SR latch and DEC holding, and a successive approximation on held values still
+        converges: this catches it. proof_<name> counts the trials that read right."""
+        proof = "proof_" + name
+        self.control += ["let want = 1 - dd", "let %s = 0" % proof]
+        for trial in range(PROOF_TRIALS):
+            self.control.append("let vin = %s / 1000 + %d * (2 * want - 1) * %g"
+                                % (name, 1 if sense > 0 else -1, PROOF_MV * 1e-3))
+            if pre:
+                value, cycles = pre
+                self.alter(source, value)
+                self.advance(cycles)
+            self.alter(source, "vin")
+            self.advance(settle + 1)
+            self.read_decision("dd", node)
+            self.control += ["if dd eq want", "let %s = %s + 1" % (proof, proof), "else",
+                             "echo \"DECISION_UNPROVEN %s trial %d\"" % (name, trial + 1), "quit", "end",
+                             "let want = 1 - want"]
+        self.result(proof)
+        self.searches.append(name)
 
     def result(self, vector):
-        """Echoes the vector at the end of the run: an echo in the middle can interleave with
-        ngspice's own messages on the same line."""
+        """Keeps the vector's present value in a variable and echoes it at the end of the run: an
+        echo in the middle can interleave with ngspice's own messages on the same line, and a
+        vector does not outlive its transient's plot."""
+        self.control.append("set rv_%s = \"$&%s\"" % (vector, vector))
         self.result_names.append(vector)
 
     # --- run ---------------------------------------------------------------------------------
@@ -173,9 +201,10 @@ class Run:
         out += [".include %s" % (ROOT / p) for p in INCLUDES]
         out += self.lines
         out += [".control", "set num_threads=1"] + self.control
-        out += ["echo \"RESULT %s = $&%s ;\"" % (v, v) for v in self.result_names]
+        out += ["echo \"RESULT %s = $rv_%s ;\"" % (v, v) for v in self.result_names]
         if self.transient:
             out += ["let tend = time[length(time) - 1]", "echo \"RESULT tend = $&tend ;\""]
+            out += ["echo \"RESULT tend%d = $rv_tend%d ;\"" % (n, n) for n in range(self.transients - 1)]
         out += [".endc", ".end", ""]
         return "\n".join(out)
 
@@ -193,7 +222,7 @@ class Run:
         self.seconds = time.time() - t0
         proc.stdout = log.read_text(errors="replace")
         errors = [l for l in proc.stdout.splitlines()
-                  if re.match(r"\s*(Error|ERROR)\b", l) or "SEARCH_RAILED" in l
+                  if re.match(r"\s*(Error|ERROR)\b", l) or "SEARCH_RAILED" in l or "DECISION_UNPROVEN" in l
                   or "simulation(s) aborted" in l or "Timestep too small" in l]
         if proc.returncode != 0 or errors:
             raise BenchError("ngspice run %s failed (exit %d): %s; see %s"
@@ -201,17 +230,61 @@ class Run:
         for l in proc.stdout.splitlines():
             m = re.match(r"RESULT (\w+) = (\S+) ;$", l)
             if m:
-                self.results[m.group(1)] = float(m.group(2))
+                try:
+                    self.results[m.group(1)] = float(m.group(2))
+                except ValueError:
+                    raise BenchError("ngspice run %s: result %s reads '%s'; see %s"
+                                     % (tag, m.group(1), m.group(2), log))
+        for name in self.searches:
+            if self.get("proof_" + name) != PROOF_TRIALS:
+                raise BenchError("search %s: %s of %d proof trials read right; see %s"
+                                 % (name, self.results.get("proof_" + name), PROOF_TRIALS, log))
         if self.transient:
-            if "tend" not in self.results:
-                raise BenchError("ngspice run %s printed no end time; see %s" % (tag, log))
-            self.cycles = self.results["tend"] / PERIOD
+            ends = ["tend"] + ["tend%d" % n for n in range(self.transients - 1)]
+            missing = [e for e in ends if e not in self.results]
+            if missing:
+                raise BenchError("ngspice run %s printed no end time %s; see %s" % (tag, missing, log))
+            self.cycles = sum(self.results[e] for e in ends) / PERIOD
         return self.results
 
     def get(self, name):
         if name not in self.results:
             raise BenchError("result %s was not printed by the deck" % name)
         return self.results[name]
+
+
+# --- kt_cal in d_cosim ------------------------------------------------------------------------
+COSIM = ROOT / "build/cosim/kt_cal_cosim.so"
+CODE_BITS = K.bit_length() + 1       # TRIM and TRIM_INIT
+
+
+def kt_cal_lines(vdd):
+    """kt_cal in d_cosim (build/cosim, `make cosim`): RESET, CAL_EN, DEC, CLK and TRIM_INIT
+    (nodes ti0..ti7) through adc bridges, its outputs through dac bridges, 100 ps bridge delays
+    (the XSPICE default is 1 ns). In the instance line the first node of each vector is its most
+    significant bit (rtl/kt_cal_cosim.sv). Runs with d_cosim need Run.hsa = False."""
+    if not COSIM.exists():
+        raise BenchError("%s is missing: run make cosim" % COSIM)
+    nb = CODE_BITS
+    ins = ["ti%d" % b for b in range(nb)] + ["dec", "cal_en", "reset", "clk"]
+    outs = ["cal_done", "cal_hold", "blank"] + ["trim%d" % b for b in range(nb)] + enable_nodes()
+    return [
+        ".model kt_adc adc_bridge(in_low=%.4g in_high=%.4g rise_delay=100p fall_delay=100p)" % (vdd / 2, vdd / 2),
+        ".model kt_dac dac_bridge(out_low=0 out_high=%.4g out_undef=%.4g t_rise=100p t_fall=100p)" % (vdd, vdd / 2),
+        "aadc [%s] [%s] kt_adc" % (" ".join(ins), " ".join(n + "_d" for n in ins)),
+        "acal [%s] [%s] kt_cal" % (" ".join(n + "_d" for n in reversed(ins[:nb])) + " " +
+                                   " ".join(n + "_d" for n in ins[nb:]),
+                                   " ".join(n + "_d" for n in reversed(outs))),
+        ".model kt_cal d_cosim simulation=\"%s\" delay=100p" % COSIM,
+        "adac [%s] [%s] kt_dac" % (" ".join(n + "_d" for n in outs), " ".join(outs)),
+    ]
+
+
+def code_bits(code):
+    """The signed code's bits, least significant first, in two's complement."""
+    if not -2 ** (CODE_BITS - 1) <= code < 2 ** (CODE_BITS - 1):
+        raise BenchError("code %d does not fit %d bits" % (code, CODE_BITS))
+    return [(code % 2 ** CODE_BITS) >> b & 1 for b in range(CODE_BITS)]
 
 
 def report(figures, runs):
@@ -232,3 +305,4 @@ def main(body):
         print("bench failed: %s" % err, file=sys.stderr)
         sys.exit(1)
     report(figures, runs)
+

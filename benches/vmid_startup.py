@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+from keabench import PERIOD, BenchError, Run, main
+
+RAMPS = {"slow": 1e-6, "fast": 10e-9}
+RUN_TIME = 1.6e-6
+TOL = 0.01            # within 1% of the final value
+STEADY = 20           # the last 20 samples must agree within a tenth of TOL
+SAMPLE_BEFORE = 0.1e-9    # each cycle's sample: just before CLK rises, at the end of the reset phase
+
+
+def settling(times, values, tol=TOL, steady=STEADY):
+    """(time after which every sample lies within tol of the last, final value). Fails when the run
+    ends before the samples settle, or when there are too few to tell."""
+    if len(values) < steady + 1 or len(times) != len(values):
+        raise BenchError("vmid_startup: %d samples, %d times" % (len(values), len(times)))
+    final = values[-1]
+    if final <= 0:
+        raise BenchError("vmid_startup: VMID ends at %g V" % final)
+    tail = values[-steady:]
+    if (max(tail) - min(tail)) > tol / 10 * final:
+        raise BenchError("vmid_startup: VMID still moves %.3g V over the last %d cycles"
+                         % (max(tail) - min(tail), steady))
+    settled = times[0]
+    for t, v in zip(times, values):
+        if abs(v - final) > tol * final:
+            settled = None
+        elif settled is None:
+            settled = t
+    if settled is None:
+        raise BenchError("vmid_startup: VMID never settles")
+    return settled, final
+
+
+def copy(name, ramp):
+    """kt_vmid with its load: kt_fia (its reset switches tie DP/DN to VMID every cycle), the latch
+    inputs and the clock buffer, from a supply that ramps from 0 over `ramp`. The clock and the
+    input levels follow the supply, so that no pin is driven above an unpowered rail."""
+    lines = [
+        "vdda_S vdda_S 0 pwl(0 0 %g {vdd})" % ramp,
+        "vpulse_S pulse_S 0 pulse(0 1 0 100p 100p 2.4n 5n)",
+        "bclk_S clk_S 0 v = v(vdda_S) * v(pulse_S)",
+        "bin_S in_S 0 v = v(vdda_S) * {vcm} / {vdd}",
+        "rinp_S in_S inp_S 1k",
+        "rinn_S in_S inn_S 1k",
+        "xclk_S clk_S ck_S ckb_S ckl_S ckr_S ckp_S ckpb_S cke_S ckeb_S vdda_S 0 kt_clkbuf",
+        "xvmid_S vmid_S vdda_S 0 kt_vmid",
+        "xfia_S inp_S inn_S ck_S ckb_S cke_S ckeb_S ckp_S ckpb_S vmid_S dp_S dn_S vdda_S 0 kt_fia",
+        "xlatch_S dp_S dn_S ckl_S lp_S ln_S vdda_S 0 kt_latch",
+        "xwire_S dp_S dn_S lp_S ln_S 0 kt_core_wireload",
+    ]
+    return [line.replace("_S", "_" + name) for line in lines]
+
+
+def body():
+    run = Run("vmid_startup")
+    for name, ramp in RAMPS.items():
+        run.lines += copy(name, ramp)
+    nodes = ["vmid_%s" % n for n in RAMPS] + ["vdda_%s" % n for n in RAMPS]
+    run.control += ["save time " + " ".join(nodes),
+                    "tran 100p %g 0 100p" % RUN_TIME,
+                    "wrdata vmid.txt " + " ".join("v(%s)" % n for n in nodes)]
+    run.run("VMID from a supply ramp, the clock running")
+
+    rows = []
+    for line in (run.dir / "vmid.txt").read_text().splitlines():
+        try:
+            rows.append([float(x) for x in line.split()])
+        except ValueError:
+            continue
+    if not rows or len(rows[0]) != 2 * len(nodes):
+        raise BenchError("vmid_startup: vmid.txt holds no waveform")
+    figures = {}
+    for col, (name, ramp) in enumerate(RAMPS.items()):
+        times, values, i = [], [], 0
+        n = 1
+        while n * PERIOD - SAMPLE_BEFORE <= RUN_TIME:
+            t = n * PERIOD - SAMPLE_BEFORE
+            while i + 1 < len(rows) and rows[i + 1][0] <= t:
+                i += 1
+            times.append(t)
+            values.append(rows[i][2 * col + 1])
+            n += 1
+        settled, final = settling(times, values)
+        figures["settle_ns_" + name] = settled * 1e9
+        figures["after_ramp_ns_" + name] = max(0.0, settled - ramp) * 1e9
+        figures["vmid_v_" + name] = final
+    figures = dict([("after_ramp_ns", max(figures["after_ramp_ns_" + n] for n in RAMPS))] + list(figures.items()))
+    return figures, [run]
+
+
+if __name__ == "__main__":
+    main(body)

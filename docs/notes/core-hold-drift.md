@@ -1,0 +1,34 @@
+# core: a code accepted at tt misses 1.5 mV at 125 C and VINN 0.7 V
+
+## Failure
+
+hold_drift finds, for each mismatch sample, the code whose trip point is nearest zero at tt,
+27 C, 1.80 V, VINN 0.9 V, holds it, and measures the trip point at -40 and 125 C, 1.62 and
+1.98 V, VINN 0.7 and 1.1 V. Sample 1 (code +12) reads 3.29 mV and sample 2 (code -17) 7.00 mV,
+both at 125 C, 1.98 V, VINN 0.7 V, against design review C1's 1.5 mV. Sample 3 (code -2)
+reads 0.65 mV, sample 4 (code -1) 1.73 mV, and the nominal circuit (code 1) 0.60 mV, again at
+125 C, VINN 0.7 V. At 125 C the drift of the large codes has the sign of the code: the held
+code over-corrects (sample 2: -5.62 mV at 1.62 V, -7.00 mV at 1.98 V, -1.47 to -1.88 mV at VINN
+1.1 V). Every sample's worst point is 125 C and VINN 0.7 V; -40 C reads at most 1.88 mV
+(sample 2, 1.62 V, 1.1 V). A second draw of four samples (signoff sim --seed 17, seeds 170001
+to 170004) read 10.89 mV (code +17), 3.90 mV (code -8), 1.79 mV (code +3) and 3.10 mV (code -6),
+each at 125 C, 1.98 V, VINN 0.7 V.
+
+## Cause
+
+The trim acts behind the FIA, so its input-referred weight is the latch's own law over the
+FIA's gain at CKL, and that gain is not held: trim_spread reads a trim-law slope of 18.3 mV per
+unit load at tt, VINN 0.9 V, against 39.1 at ss_hot and 44.1 at ff_hot, VINN 0.7 V. A code that
+cancels a 5 mV offset at tt then shifts the trip point about twice as far at 125 C and 0.7 V.
+The offset itself moves too: sample 4 needs only one code and still drifts 1.73 mV, because
+the n and p pairs' shares of the gain, and so of the mismatch, change with VINN and
+temperature. The code's part grows with the offset, so the worst of a larger sample set is
+worse still.
+
+## Fix
+
+Not made. It needs the gain at CKL held over temperature and VINN (the kt_fire replica of
+the plan, pending), which is the same fix as the trim_spread row's.
+
+Runs: hold_drift at tt, mismatch samples 1 to 4 and 170001 to 170004 (circuit of commit ab8f667,
+benches of the commit that adds them).
