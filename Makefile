@@ -23,22 +23,27 @@ $(NETDIR)/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 include mk/logic.mk
+include mk/layout.mk
 
-sim: netlists cosim
+sim: netlists cosim layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # One calibration and trip at tt: the calibrate bench on the nominal circuit (no mismatch).
-demo: netlists cosim
+demo: netlists cosim layout
 	@signoff sim $(CONFIG) calibrate --corner tt --samples 0 | tee build/demo.log
 	@f=$$(ls -d build/signoff/keatrip.sim.calibrate/spec/calibrate/tt*/ | head -1); \
 	  grep -E '^(start_code|best_code|final_code|done_cycles|residual_mv|window_share|noise_mv) =' \
 	  $$f/command.log
 
-signoff: netlists cosim
+signoff: netlists cosim layout
 	signoff run $(CONFIG)
 
-test: netlists cosim
+test: netlists cosim layout
 	python3 tests/test_inj_top.py
+	python3 tests/test_proof.py
+	python3 tests/test_exit_count.py
+	python3 tests/test_corner_header.py
+	signoff run signoff/keatrip_core.toml
 	signoff run $(CONFIG)
 
 clean:

@@ -2,7 +2,7 @@
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from keabench import PERIOD, BenchError, Run, main
+from keabench import F, PERIOD, BenchError, Run, main
 
 RAMPS = {"slow": 1e-6, "fast": 10e-9}
 RUN_TIME = 1.6e-6
@@ -35,8 +35,8 @@ def settling(times, values, tol=TOL, steady=STEADY):
 
 
 def copy(name, ramp):
-    """kt_vmid with its load: kt_fia (its reset switches tie DP/DN to VMID every cycle), the latch
-    inputs and the clock buffer, from a supply that ramps from 0 over `ramp`. The clock and the
+    """kt_vmid with its load: the core (the FIA's reset switches tie DP/DN to VMID every cycle) at
+    code 0 and the clock buffer, from a supply that ramps from 0 over `ramp`. The clock and the
     input levels follow the supply, so that no pin is driven above an unpowered rail."""
     lines = [
         "vdda_S vdda_S 0 pwl(0 0 %g {vdd})" % ramp,
@@ -47,9 +47,8 @@ def copy(name, ramp):
         "rinn_S in_S inn_S 1k",
         "xclk_S clk_S ck_S ckb_S ckl_S ckr_S ckp_S ckpb_S cke_S ckeb_S vdda_S 0 kt_clkbuf",
         "xvmid_S vmid_S vdda_S 0 kt_vmid",
-        "xfia_S inp_S inn_S ck_S ckb_S cke_S ckeb_S ckp_S ckpb_S vmid_S dp_S dn_S vdda_S 0 kt_fia",
-        "xlatch_S dp_S dn_S ckl_S lp_S ln_S vdda_S 0 kt_latch",
-        "xwire_S dp_S dn_S lp_S ln_S 0 kt_core_wireload",
+        "xcore_S inp_S inn_S ck_S ckb_S cke_S ckeb_S ckp_S ckpb_S ckl_S vmid_S lp_S ln_S %s vdda_S 0 kt_core"
+        % " ".join(["0"] * (2 * F + 2)),
     ]
     return [line.replace("_S", "_" + name) for line in lines]
 

@@ -1,5 +1,3 @@
-.include kt_core_wireload.spice
-
 .subckt kt_core INP INN CK CKB CKE CKEB CKP CKPB CKL VMID LP LN ENP_C ENP_F0 ENP_F1 ENP_F2 ENP_F3 ENP_F4
 + ENP_F5 ENP_F6 ENP_F7 ENP_F8 ENP_F9 ENP_F10 ENP_F11 ENP_F12 ENP_F13 ENP_F14 ENP_F15 ENP_F16
 + ENP_F17 ENP_F18 ENP_F19 ENP_F20 ENP_F21 ENP_F22 ENP_F23 ENP_F24 ENP_F25 ENP_F26 ENP_F27
@@ -33,6 +31,4 @@ XTRIMN LN ENN_C ENN_F0 ENN_F1 ENN_F2 ENN_F3 ENN_F4 ENN_F5 ENN_F6 ENN_F7 ENN_F8 E
 + ENN_F44 ENN_F45 ENN_F46 ENN_F47 ENN_F48 ENN_F49 ENN_F50 ENN_F51 ENN_F52 ENN_F53 ENN_F54
 + ENN_F55 ENN_F56 ENN_F57 ENN_F58 ENN_F59 ENN_F60 ENN_F61 ENN_F62 VDDA VSSA kt_trim_array
 
-* wiring estimate until the core is drawn
-XWIRE DP DN LP LN VSSA kt_core_wireload
 .ends kt_core

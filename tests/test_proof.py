@@ -11,8 +11,7 @@ from keabench import BenchError, Run
 # The macro at tt from signoff's own header and the leaf netlists of `make netlists`; once the
 # search has converged the clock may stop, so that the latch decides no more and DEC holds.
 HEADER = ROOT / "tests/fixtures/corner_headers/tt.spice"
-CELLS = ["kt_inswitch", "kt_clkbuf", "kt_vmid", "kt_fia", "kt_latch", "kt_trim_array", "kt_srlatch",
-         "kt_retime_ff", "kt_or2"]
+CELLS = ["kt_inswitch", "kt_clkbuf", "kt_vmid", "kt_core_lvs", "kt_srlatch", "kt_retime_ff", "kt_or2"]
 
 
 def search(folder, stop_clock, mute=False):

@@ -8,7 +8,7 @@ T {kt_vmid: latch-input replica, VMID = Vtn,lvt + overdrive} -600 -700 0 0 0.3 0
 C {devices/opin.sym} 1900 -560 0 0 {name=p1 lab=VMID}
 C {devices/iopin.sym} -600 -520 0 0 {name=p2 lab=VDDA}
 C {devices/iopin.sym} -600 -480 0 0 {name=p3 lab=VSSA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 -260 0 0 {name=R_BIAS L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 -260 0 0 {name=R_BIAS L=220 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -290 0 0 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l2 lab=VMID}
 C {devices/lab_pin.sym} 180 -260 0 0 {name=l3 lab=VSSA}
@@ -65,9 +65,9 @@ C {devices/lab_pin.sym} 220 580 0 0 {name=l43 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -60 0 0 {name=C_DEC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -90 0 0 {name=l44 lab=VMID}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l45 lab=VSSA}
-T {bias ~6.5 uA from a high-poly resistor: it moves far less over the corners
+T {bias ~4.5 uA from a high-poly resistor (L = 220): it moves far less over the corners
 than a pMOS source; no start-up circuit is needed} 260 -300 0 0 0.2 0.2 {}
 T {ten lvt 0.42/0.15 in series, gates on VMID: a long diode built of the latch inputs'
-short devices, so VMID follows their threshold (1.06-1.08 V over the corners) and stays
-low enough for the p pair at VINN 0.7 V at ff_hot} 260 -120 0 0 0.2 0.2 {}
+short devices, so VMID follows their threshold; the lower bias (L = 150 gave 1.06-1.08 V)
+keeps the p pair out of triode at VINN 0.7 V at the hot corners} 260 -120 0 0 0.2 0.2 {}
 T {200 fF: holds VMID while DP/DN reset onto it} 560 -100 0 0 0.2 0.2 {}

@@ -18,7 +18,7 @@ PROOF_TRIALS = 4
 
 # ngspice's constants plot owns short names (c, e, i, k, pi, ...): control vectors here never use them.
 
-INCLUDES = ["spice/kt_core_wireload.spice", "spice/kt_core.spice", "spice/kt_comparator.spice",
+INCLUDES = ["spice/kt_comparator.spice",
             "benches/lib/code_drive.spice", "benches/lib/kt_comparator_inj.spice"]
 
 
