@@ -17,6 +17,12 @@ proc via {n x y} {
     box [i [expr {$x - $h}]] [i [expr {$y - $h}]] [i [expr {$x + $h}]] [i [expr {$y + $h}]]
     sky130::via${n}_draw
 }
+# a via 1 with its m1 0.26 wide in x and 0.32 high
+proc vianarrow {x y} {
+    box [i [expr {$x - 0.13}]] [i [expr {$y - 0.13}]] [i [expr {$x + 0.13}]] [i [expr {$y + 0.13}]]
+    paint via1
+    r metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
 proc lab {name layer x y {port 1}} {
     box [i $x] [i $y] [i $x] [i $y]
     label $name c $layer
@@ -110,57 +116,69 @@ proc tap {kind x1 x2 y} {
 }
 
 # --- trim unit ----------------------------------------------------------------------------
-# One column, 1.4 wide, around the row's X rail (m2 at y0): varactor MC (0.42/0.42, gate on X),
+# One column, 1.4 wide, beside the row's X rail (m2 at y0): varactor MC (0.42/0.42, gate on X),
 # its plate P switched by MN (0.42/0.22, to VSSA) and MP (0.42/0.15, to VDDA) on EN.
-# s = 1 draws the P side's unit, s = -1 its mirror image for the N side. A dummy (en "")
-# has the same devices with every terminal on its own rail (shorted, so LVS drops it):
-# it gives the end units of each row the same neighbours as the inner ones.
-proc unit {name xc y0 s en} {
-    set o [expr {$s > 0 ? "" : "h"}]
-    set ov [expr {$s > 0 ? "v" : "180"}]
-    mos ${name}c nfet_01v8 0.42 0.42 $xc [expr {$y0 - 0.33}] $o
-    mos ${name}n nfet_01v8 0.42 0.22 $xc [expr {$y0 - 1.55}] $ov
-    mos ${name}p pfet_01v8 0.42 0.15 $xc [expr {$y0 - 2.8}] $o
-    via 1 [col ${name}n 1] [expr {$y0 - 1.395}]
-    if {$en eq ""} {
-        r metal1 [expr {$xc - 0.47}] [expr {$y0 - 0.93}] [expr {$xc + 0.47}] [expr {$y0 + 0.75}]
-        r metal1 [expr {$xc - 0.37}] [expr {$y0 - 2.0}] [expr {$xc + 0.37}] [expr {$y0 - 0.93}]
-        r metal1 [expr {$xc - 0.335}] [expr {$y0 - 3.55}] [expr {$xc + 0.335}] [expr {$y0 - 2.335}]
+# s = 1 draws the P side's unit, s = -1 its mirror image for the N side; t = 1 hangs the unit
+# below the rail, t = -1 mirrors it above, where its varactor's gate contact is the one of the
+# unit below (one contact stack on X for two units). A dummy (en "") has the same devices with
+# every terminal on VSSA or VDDA (shorted, so LVS drops it): it gives the end units of each
+# row the same neighbours as the inner ones; a dummy above a unit (en "-") has no varactor,
+# which would share that unit's gate.
+proc flipv {t o} { return [expr {$t > 0 ? $o : [dict get {"" v v "" h 180 180 h} $o]}] }
+proc unit {name xc y0 s en t} {
+    set o [flipv $t [expr {$s > 0 ? "" : "h"}]]
+    set ov [flipv $t [expr {$s > 0 ? "v" : "180"}]]
+    if {$en ne "-"} { mos ${name}c nfet_01v8 0.42 0.42 $xc [expr {$y0 - $t * 0.33}] $o }
+    mos ${name}n nfet_01v8 0.42 0.22 $xc [expr {$y0 - $t * 1.55}] $ov
+    mos ${name}p pfet_01v8 0.42 0.15 $xc [expr {$y0 - $t * 2.8}] $o
+    via 1 [col ${name}n 1] [expr {$y0 - $t * 1.395}]
+    if {$en in {"" -}} {
+        if {$en eq ""} { r metal1 [expr {$xc - 0.47}] [expr {$y0 - $t * 0.93}] [expr {$xc + 0.47}] $y0 }
+        r metal1 [expr {$xc - 0.37}] [expr {$y0 - $t * 2.0}] [expr {$xc + 0.37}] [expr {$y0 - $t * 0.93}]
+        r metal1 [expr {$xc - 0.335}] [expr {$y0 - $t * 3.55}] [expr {$xc + 0.335}] [expr {$y0 - $t * 2.335}]
         return
     }
-    via 1 $xc $y0
-    # plate P: both varactor columns, MN's drain, and MP's drain round the gate contacts
-    r metal1 [expr {$xc - 0.47}] [expr {$y0 - 0.93}] [expr {$xc + 0.47}] [expr {$y0 - 0.6}]
-    sd ${name}n 0 [expr {$y0 - 0.8}]
+    if {$t > 0} { via 1 $xc $y0 }
+    # plate P: both varactor columns, MN's drain, and MP's drain round the gate contacts; the
+    # bridge between the varactor's columns lies below its gate's end, not over it
+    r metal1 [expr {$xc - 0.47}] [expr {$y0 - $t * 1.045}] [expr {$xc + 0.47}] [expr {$y0 - $t * 0.815}]
+    sd ${name}c 0 [expr {$y0 - $t * 0.9}]
+    sd ${name}c 1 [expr {$y0 - $t * 0.9}]
+    sd ${name}n 0 [expr {$y0 - $t * 0.9}]
     set xo [expr {$xc - $s * 0.75}]
-    r metal1 $xo [expr {$y0 - 3.1}] [expr {$xc - $s * 0.105}] [expr {$y0 - 2.86}]
-    r metal1 $xo [expr {$y0 - 3.1}] [expr {$xc - $s * 0.52}] [expr {$y0 - 1.3}]
-    r metal1 $xo [expr {$y0 - 1.5}] [expr {$xc - $s * 0.14}] [expr {$y0 - 1.3}]
-    sd ${name}p 1 [expr {$y0 - 3.55}]
+    r metal1 $xo [expr {$y0 - $t * 3.1}] [expr {$xc - $s * 0.105}] [expr {$y0 - $t * 2.86}]
+    r metal1 $xo [expr {$y0 - $t * 3.1}] [expr {$xc - $s * 0.52}] [expr {$y0 - $t * 1.3}]
+    r metal1 $xo [expr {$y0 - $t * 1.5}] [expr {$xc - $s * 0.14}] [expr {$y0 - $t * 1.3}]
+    sd ${name}p 1 [expr {$y0 - $t * 3.55}]
     r metal1 [expr {$xc - 0.115}] [gy ${name}n] [expr {$xc + 0.115}] [gy ${name}p]
-    lab $en metal1 $xc [expr {$y0 - 2.16}]
+    lab $en metal1 $xc [expr {$y0 - $t * 2.16}]
 }
 
-# A row of n + 2 columns from xi outward (s = 1 to the left): the two end columns are dummies,
-# and so is any column past the last unit. X rail (m2) on the varactor gates, VSSA rail (m2)
-# on MN's sources, tap strips above and below, n-well under the MP row; xv is the outer edge
-# where the VSSA and VDDA spines run.
+# A pair of rows of n + 2 columns from xi outward (s = 1 to the left) on one X rail (m2 at
+# y0), the lower row's units below it and the upper row's mirrored above: ens lists the
+# lower row's enables, then the upper row's. The two end columns are dummies, and so is any
+# column past the last unit. Each row has its VSSA rail (m2) on MN's sources and its n tap
+# and n-well under the MP row on the far side from X; the p tap strips lie between pairs.
+# xv is the outer edge where the VSSA and VDDA spines run.
 proc unitrow {tag xi y0 s ens n xv} {
     set pitch 1.4
     set x0 [expr {$xi - $s * 1.2}]
-    set xl [expr {$x0 - $s * ($n + 1) * $pitch}]
-    for {set k 0} {$k < $n + 2} {incr k} {
-        set xc [expr {$x0 - $s * $k * $pitch}]
-        set en [expr {($k == 0 || $k > [llength $ens]) ? "" : [lindex $ens [expr {$k - 1}]]}]
-        unit $tag$k $xc $y0 $s $en
+    set xl [expr {$x0 - $s * $n * $pitch}]
+    foreach t {1 -1} h {0 1} {
+        set he [lrange $ens [expr {$h * $n}] [expr {$h * $n + $n - 1}]]
+        for {set k 0} {$k < $n + 2} {incr k} {
+            set xc [expr {$x0 - $s * $k * $pitch}]
+            set en [expr {($k == 0 || $k > [llength $he]) ? "" : [lindex $he [expr {$k - 1}]]}]
+            if {$en eq "" && $t < 0 && $k > 0 && $k <= $n} { set en - }
+            unit $tag$h.$k $xc $y0 $s $en $t
+        }
+        r metal2 [expr {$x0 + $s * 0.5}] [expr {$y0 - $t * 1.545}] [xv_in $xv $s] [expr {$y0 - $t * 1.245}]
+        tap n [expr {$x0 + $s * 0.3}] $xv [expr {$y0 - $t * 3.7}]
+        r nwell [expr {$x0 + $s * 0.9}] [expr {$y0 - $t * 4.05}] [expr {$xv - $s * 0.3}] [expr {$y0 - $t * 2.27}]
+        via 1 $xv [expr {$y0 - $t * 3.7}]
     }
+    # the rail ends at the last unit column: over the outer dummy it would only add load
     r metal2 $xi [expr {$y0 - 0.15}] [expr {$xl - $s * 0.3}] [expr {$y0 + 0.15}]
-    r metal2 [expr {$x0 + $s * 0.5}] [expr {$y0 - 1.545}] [xv_in $xv $s] [expr {$y0 - 1.245}]
-    tap p [expr {$x0 + $s * 0.3}] [xv_in $xv $s] [expr {$y0 + 0.6}]
-    tap n [expr {$x0 + $s * 0.3}] $xv [expr {$y0 - 3.7}]
-    r nwell [expr {$x0 + $s * 0.9}] [expr {$y0 - 4.05}] [expr {$xv - $s * 0.3}] [expr {$y0 - 2.27}]
-    via 1 [xv_in $xv $s] [expr {$y0 + 0.6}]
-    via 1 $xv [expr {$y0 - 3.7}]
     via 2 $xi $y0
 }
 
@@ -175,7 +193,9 @@ proc coarseA {tag xi y0 s en xv} {
     set ::S $s
     mosc ${tag}mc0 $xi $y0 $o
     r metal2 $xi [expr {$y0 - 0.2}] [xu 12.7] [expr {$y0 + 0.2}]
-    r metal2 [xu 0.72] [expr {$y0 - 0.72}] [xu 11.85] [expr {$y0 - 0.34}]
+    # the plate BC 0.52 below the X bar, except where it takes the m3 jogs at the outer end
+    r metal2 [xu 0.72] [expr {$y0 - 1.0}] [xu 10.6] [expr {$y0 - 0.72}]
+    r metal2 [xu 9.85] [expr {$y0 - 0.72}] [xu 11.85] [expr {$y0 - 0.34}]
     # BC up to row B's MIM plate
     via 2 [xu 11.65] [expr {$y0 - 0.53}]
     r metal3 [xu 11.5] [expr {$y0 - 0.53}] [xu 11.8] [expr {$y0 + 2.5}]
@@ -184,7 +204,7 @@ proc coarseA {tag xi y0 s en xv} {
         set n ${tag}g$k
         mos $n nfet_01v8 2 0.15 [xu [expr {1.3 + 1.1 * $k}]] [expr {$y0 - 2.42}] $o
         via 1 [col $n 0] [expr {$y0 - 2.0}]
-        r metal2 [expr {[col $n 0] - 0.13}] [expr {$y0 - 2.13}] [expr {[col $n 0] + 0.13}] [expr {$y0 - 0.34}]
+        r metal2 [expr {[col $n 0] - 0.13}] [expr {$y0 - 2.13}] [expr {[col $n 0] + 0.13}] [expr {$y0 - 0.72}]
         sd $n 1 [expr {$y0 - 3.85}]
     }
     r metal1 [xu 1.1] [expr {$y0 - 1.415}] [xu 9.5] [expr {$y0 - 1.185}]
@@ -243,7 +263,8 @@ proc coarseA {tag xi y0 s en xv} {
 proc mosc {name xi y0 o} {
     mos $name nfet_01v8 0.42 1.26 [xu 5.5] [expr {$y0 - 0.33}] $o 6
     foreach g $::T($name,gates) { via 1 $g $y0 }
-    foreach c $::T($name,cols) { via 1 $c [expr {$y0 - 0.53}] }
+    set k 0
+    foreach c $::T($name,cols) { sd $name $k [expr {$y0 - 0.86}]; via 1 $c [expr {$y0 - 0.86}]; incr k }
 }
 proc coarseB {tag xi y0 s xv} {
     set o [expr {$s > 0 ? "" : "h"}]
@@ -251,12 +272,14 @@ proc coarseB {tag xi y0 s xv} {
     set ::S $s
     mosc ${tag}mc1 $xi $y0 $o
     r metal2 $xi [expr {$y0 - 0.2}] [xu 10.4] [expr {$y0 + 0.2}]
-    r metal2 [xu 0.72] [expr {$y0 - 0.72}] [xu 15.05] [expr {$y0 - 0.34}]
+    r metal2 [xu 0.72] [expr {$y0 - 1.0}] [xu 15.05] [expr {$y0 - 0.72}]
+    r metal2 [xu 14.6] [expr {$y0 - 0.72}] [xu 15.05] [expr {$y0 - 0.34}]
     tap p [xu 0.3] [xv_in $xv $s] [expr {$y0 + 0.6}]
     via 1 [xv_in $xv $s] [expr {$y0 + 0.6}]
     via 2 $xi $y0
     # the MIM: bottom plate on the BC bar beside the capacitor (no via under it: capm.8),
-    # top plate by m4 to the X spine (other m3 keeps 1.34 from the capacitor: capm.11)
+    # top plate by m4 from the outer end of the X bar (other m3 keeps 1.34 from the
+    # capacitor: capm.11)
     set mo [expr {$s > 0 ? "h" : ""}]
     box 0 0 0 0
     set m [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3.1 l 3.1]
@@ -271,23 +294,31 @@ proc coarseB {tag xi y0 s xv} {
     }
     identify ${tag}mim
     via 2 [xu 14.9] [expr {$y0 - 0.53}]
-    r metal4 [expr {$xi + $s * 0.2}] [expr {$ym - 0.3}] [xu 11.8] [expr {$ym + 0.3}]
-    via 3 $xi $ym
+    via 2 [xu 9.3] $y0
+    via 3 [xu 9.3] $y0
+    r metal3 [xu 9.05] [expr {$y0 - 0.25}] [xu 9.55] [expr {$y0 + 0.25}]
+    r metal4 [xu 9.15] [expr {$ym - 0.3}] [xu 9.45] [expr {$y0 + 0.16}]
+    r metal4 [xu 9.15] [expr {$ym - 0.3}] [xu 11.8] [expr {$ym + 0.3}]
 }
 proc xu {u} { return [expr {$::XI - $::S * $u}] }
 proc xv_in {xv s} { return [expr {$xv + $s * 0.8}] }
 
-# Both arrays: seven rows of nine units under the two coarse rows, X on an m3 spine at the
-# inner edge, VSSA and VDDA on m2 spines at the outer edge.
-proc rowy {r} { return [expr {4.3 + 5.1 * $r}] }
+# Both arrays: four pairs of rows of eight units (the last column of the top row a dummy)
+# under the two coarse rows, X on an m3 spine at the inner edge, VSSA and VDDA on m2 spines
+# at the outer edge. Between pairs, a p tap strip with 1.27 of n-well spacing on each side.
+proc rowy {r} { return [expr {4.3 + 9.4 * $r}] }
 proc trimarray {side xi s} {
-    set xv [expr {$xi - $s * 17.6}]
-    for {set r 0} {$r < 7} {incr r} {
+    set xv [expr {$xi - $s * 16.8}]
+    for {set r 0} {$r < 4} {incr r} {
         set ens {}
-        for {set k [expr {9 * $r}]} {$k < 9 * $r + 9} {incr k} { lappend ens EN${side}_F$k }
-        unitrow $side$r $xi [rowy $r] $s $ens 9 $xv
+        for {set k [expr {16 * $r}]} {$k < min(16 * $r + 16, 63)} {incr k} { lappend ens EN${side}_F$k }
+        unitrow $side$r $xi [rowy $r] $s $ens 8 $xv
+        if {$r < 3} {
+            tap p [expr {$xi - $s * 0.9}] [xv_in $xv $s] [expr {[rowy $r] + 4.7}]
+            via 1 [xv_in $xv $s] [expr {[rowy $r] + 4.7}]
+        }
     }
-    set ya [expr {[rowy 6] + 5.5}]
+    set ya [expr {[rowy 3] + 10.0}]
     set yb [expr {$ya + 5.5}]
     coarseA ${side}a $xi $ya $s EN${side}_C $xv
     coarseB ${side}b $xi $yb $s $xv
@@ -318,19 +349,27 @@ proc mosb {name model w l x yb {orient ""}} {
 # line. Between the rows the gate channel, where each cross-coupled pair's gates meet on one
 # vertical (XP over XMN_XP); its buses from the bottom: CKL, LP's gates, DP|DN, LN's gates,
 # CKL again, so that each of DP, DN and CKL sees LP and LN alike (0.3 fF more CKL on one latch
-# node than the other moved the trip point by more than 2 mV). The 4 um resets are drawn as
-# two 2 um halves, so that the pMOS row keeps the height of XP. The taps line up with the
-# arrays' tap strips (VDDA at 0.6, VSSA at 20.2), so the supplies join there.
+# node than the other moved the trip point by more than 2 mV). The 6 um cross pMOS and the
+# 4 um resets are drawn as 3 um and 2 um halves, so that the pMOS row stays 3 um high. The
+# VDDA tap lines up with the arrays' lowest n tap strip (0.6), and the VSSA tap (20.2) joins
+# a VSSA rail of the arrays by m2.
 proc latch {} {
-    tap n -10.5 10.5 0.6
-    r nwell -10.3 0.15 10.3 1.05
-    r nwell -4.3 0.15 4.3 5.5
-    tap p -10.5 10.5 20.2
+    tap n [expr {-$::XS - 0.9}] [expr {$::XS + 0.9}] 0.6
+    r nwell [expr {-$::XS - 0.7}] 0.15 [expr {$::XS + 0.7}] 1.05
+    r nwell -5.3 0.15 5.3 5.5
+    tap p -9.5 9.5 20.2
+    # VSSA from the tap to the VSSA rail of the third pair's lower row
+    set yv [expr {[rowy 2] - 1.395}]
+    foreach x {-9.3 9.3} {
+        via 1 $x 20.2
+        r metal2 [expr {$x - 0.13}] 20.07 [expr {$x + 0.13}] [expr {$yv + 0.15}]
+        r metal2 $x [expr {$yv - 0.15}] [expr {$x < 0 ? -$::XS - 0.8 : $::XS + 0.8}] [expr {$yv + 0.15}]
+    }
     lassign {5.8 6.4 7.0 7.6 8.2} g1 g2 g3 g4 g5
     bus $g1 -5.75 5.75
     bus $g5 -5.75 5.75
-    bus $g2 -9.75 9.75
-    bus $g4 -9.75 9.75
+    bus $g2 [expr {-$::XS - 0.15}] [expr {$::XS + 0.15}]
+    bus $g4 [expr {-$::XS - 0.15}] [expr {$::XS + 0.15}]
     bus 18.5 -1.45 1.45
     foreach {s p n} {1 P N -1 N P} {
         set o [expr {$s > 0 ? "" : "h"}]
@@ -338,12 +377,15 @@ proc latch {} {
         set x [expr {-$s}]
         # pMOS: cross pair, reset of the latch node (two halves), reset of the inner node
         mosb l${p}xp pfet_01v8 3 0.15 [expr {$x * 3.5}] 1.85 $o
+        mosb l${p}xq pfet_01v8 3 0.15 [expr {$x * 4.5}] 1.85 $o
         mosb l${p}rst pfet_01v8 2 0.15 [expr {$x * 2.5}] 1.85 $o
         mosb l${p}rsu pfet_01v8 2 0.15 [expr {$x * 1.5}] 1.85 $o
         mosb l${p}rsts pfet_01v8 1.5 0.15 [expr {$x * 0.5}] 1.85 $o
-        foreach d {xp rst rsu rsts} { sd l$p$d 1 0.75 }
-        foreach d {xp rst rsu} { tie l$p$d 0 1.3 }
-        bus 1.3 [expr {$x * 9.6}] [expr {$x * 1.6}]
+        foreach d {xp xq rst rsu rsts} { sd l$p$d 1 0.75 }
+        foreach d {xp xq rst rsu} { tie l$p$d 0 1.3 }
+        # the second half of the cross pMOS takes its gate from the first's contact
+        r metal1 [expr {[gx l${p}xp] - 0.115}] [expr {[gy l${p}xp] - 0.115}] [expr {[gx l${p}xq] + 0.115}] [expr {[gy l${p}xp] + 0.115}]
+        bus 1.3 [expr {$x * $::XS}] [expr {$x * 1.6}]
         foreach d {rst rsu rsts} { tieg l$p$d $g1 }
         # nMOS, diffusion from 9.4: cross pair, input (lvt), tail half (drain inward), and
         # the kick cancel device (gate on DP, source and drain on CKL) outside the cross pair
@@ -369,7 +411,7 @@ proc latch {} {
         sd l${p}tl 1 20.05
         tie l${p}xn 0 19.1
         bus 17.9 [expr {$x * 3.4}] [expr {$x * 0.55}]
-        bus 19.1 [expr {$x * 9.6}] [expr {$x * 3.6}]
+        bus 19.1 [expr {$x * $::XS}] [expr {$x * 3.6}]
         # the inner node's reset drain joins the nMOS side by m3
         tie l${p}rsts 0 1.3
         via 2 [col l${p}rsts 0] 1.3
@@ -380,11 +422,9 @@ proc latch {} {
     r metal1 -0.115 $g1 0.115 $g5
     via 1 0 $g1
     via 1 0 $g5
-    via 2 -9.6 $g2
-    via 2 9.6 $g4
-    foreach y {1.3 19.1} { via 2 -9.6 $y; via 2 9.6 $y }
-    # LP at 19.1 and the third unit row's X rail at 19.6 share the spine: one pad for both
-    foreach x {-9.6 9.6} { r metal2 [expr {$x - 0.14}] 18.91 [expr {$x + 0.14}] 19.79 }
+    via 2 -$::XS $g2
+    via 2 $::XS $g4
+    foreach y {1.3 19.1} { via 2 -$::XS $y; via 2 $::XS $y }
     lab CKL metal2 1.0 $g5
     lab LP metal2 -7.0 1.3
     lab LN metal2 7.0 1.3
@@ -405,8 +445,9 @@ proc latch {} {
 # (so PS and NS, which move apart while the pairs conduct, reach neither); every drain
 # column of the pairs crosses every bus of that channel once. Channels are joined by m3
 # columns outside the MIM, in mirrored pairs: CRT +-5.4, VMID +-6.1 (static: it keeps the
-# devices at the row ends, which differ left and right, off DP and DN), DP -6.8 and DN 6.8,
-# INP -7.5 and INN 7.5, FT +-8.2 and FB +-8.9 (the arrays' X spines at 9.6). A tenth of a
+# devices at the row ends, which differ left and right, off DP and DN), DP -6.8 and DN 6.8
+# (in m4, over an empty m3 track), INP -7.5 and INN 7.5, FT +-8.2 and FB +-8.9 (the arrays'
+# X spines at 10.0). A tenth of a
 # femtofarad more on DN than on DP, or on one of them from a clock, moved the trip point by
 # 2 mV at ss_cold: the asymmetric pieces are kept off them.
 proc fia {} {
@@ -461,6 +502,15 @@ proc fia {} {
         tieg f${side}pi $d2
         tieg f${side}pn $d3
         tieg f${side}pt $d1
+        # the INP half's drain (DN) and the INN half's (DP) face each other: an m1 shield
+        # between them, to the VSSA shield (N1) or the VDDA shield (P1), by a via whose m1
+        # is narrow across the gap
+        set xs [expr {([col f${side}ni 0] + [col f${side}nn 0]) / 2.0}]
+        r metal1 [expr {$xs - 0.07}] 29.0 [expr {$xs + 0.07}] $c3
+        vianarrow $xs $c3
+        set xs [expr {([col f${side}pi 0] + [col f${side}pn 0]) / 2.0}]
+        r metal1 [expr {$xs - 0.07}] $c6 [expr {$xs + 0.07}] 44.2
+        vianarrow $xs $c6
         # dummies: every terminal on one m1 piece, run to a rail (N1's to VSSA, P1's to
         # VDDA) and to the shield beside the DP/DN buses
         set xd [expr {$x * 4.0}]
@@ -516,8 +566,8 @@ proc fia {} {
     sd ffbs 1 51.95
     tieg ffbs $d4
     # buses; FT and FB each run the whole width, so that DP and DN see both alike
-    bus $a1 -6.95 -0.37
-    bus $a1 0.37 6.95
+    bus $a1 -2.35 -0.37
+    bus $a1 0.37 2.35
     bus $a2 -6.25 6.25
     bus $a3 -8.35 8.35
     bus $a4 -9.05 9.05
@@ -533,11 +583,15 @@ proc fia {} {
     # shield (c3) and half beside the VDDA shield (c6): DN climbs in m2, DP passes under in m1
     bus $c3 -6.95 6.95
     bus $c6 -6.95 6.95
-    bus $c4 -6.95 0.15
+    # On c4 each runs only out to the outer drains (xr), on c5 out to its m4 column: DP and
+    # DN lie side by side over 2 xr, not over the channel's width, and stay mirror images
+    set xr 0
+    foreach d {f0ni f0pi} { foreach k {0 1} { set xr [expr {max($xr, abs([col $d $k]) + 0.15)}] } }
+    bus $c4 -$xr 0.15
     bus $c5 -0.15 6.95
     r metal2 -0.15 $c4 0.15 $c5
     bus $c5 -6.95 -0.45
-    bus $c4 0.45 6.95
+    bus $c4 0.45 $xr
     via 1 -0.45 $c5
     via 1 0.45 $c4
     r metal1 -0.565 $c4 -0.335 $c5
@@ -553,16 +607,30 @@ proc fia {} {
     bus $e2 -8.35 8.35
     bus $e3 -9.05 9.05
     bus $e4 -6.25 6.25
-    bus $e5 -6.95 -0.14
-    bus $e5 0.14 6.95
+    bus $e5 -2.35 -0.14
+    bus $e5 0.14 2.35
     # m3 columns between channels
     foreach {x ys} [list -5.4 [list 37.4 $c8 $e1] 5.4 [list 37.4 $c8 $e1] \
                         -6.1 [list $a2 $e4] 6.1 [list $a2 $e4] \
-                        -6.8 [list 7.0 $a1 $c5 $e5] 6.8 [list 7.0 $a1 $c5 $e5] \
                         -7.5 [list $b2 $d2] 7.5 [list $b3 $d3] -8.2 [list $a3 $e2] 8.2 [list $a3 $e2] \
                         -8.9 [list $a4 $e3] 8.9 [list $a4 $e3]] {
         r metal3 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys end]
         foreach y $ys { if {$y != 37.4} { via 2 $x $y } }
+    }
+    # DP and DN go up in m4 over an empty m3 track, 0.7 from VMID and INP/INN below, and
+    # reach N2's and P2's channels in m4 too, down at 2.2 from the centre: their m2 buses on
+    # a1 and e5 span only the resets and equalisers, not the run beside VMID on a2 and e4
+    foreach x {-6.8 6.8} {
+        set xc [expr {$x > 0 ? 2.2 : -2.2}]
+        set xo [expr {$x > 0 ? $x + 0.15 : $x - 0.15}]
+        r metal4 [expr {$x - 0.15}] 7.0 [expr {$x + 0.15}] [expr {$e5 + 0.15}]
+        r metal4 $xo [expr {$a1 - 0.15}] $xc [expr {$a1 + 0.15}]
+        r metal4 $xo [expr {$e5 - 0.15}] $xc [expr {$e5 + 0.15}]
+        foreach {xv y} [list $x 7.0 $xc $a1 $x $c5 $xc $e5] {
+            via 2 $xv $y
+            via 3 $xv $y
+            r metal3 [expr {$xv - 0.15}] [expr {$y - 0.45}] [expr {$xv + 0.15}] [expr {$y + 0.45}]
+        }
     }
     # reservoir MIM 7 x 7, turned: its capacitor over y 33.9-40.9, x -3.5..3.5; bottom plate
     # CRB by the column at x = 0 from a5 to c1, which ends in the plate below the capacitor;
@@ -594,13 +662,15 @@ proc fia {} {
 }
 
 # --- the core -------------------------------------------------------------------------------
-trimarray P -9.6 1
-trimarray N 9.6 -1
+# the X spines 1.1 from the FB columns
+set XS 10.0
+trimarray P -$XS 1
+trimarray N $XS -1
 latch
 fia
 # VDDA along the top edge: the preamplifier's tap rail out to both arrays' VDDA spines
-r metal1 -27.5 51.95 27.5 52.25
-foreach x {-27.2 27.2} {
+r metal1 -27.1 51.95 27.1 52.25
+foreach x {-26.8 26.8} {
     via 1 $x 52.1
     r metal2 [expr {$x - 0.3}] 36.0 [expr {$x + 0.3}] 52.25
 }
