@@ -66,22 +66,22 @@ C {devices/lab_pin.sym} 420 190 0 0 {name=l37 lab=CKR}
 C {devices/lab_pin.sym} 380 220 0 0 {name=l38 lab=N1}
 C {devices/lab_pin.sym} 420 250 0 0 {name=l39 lab=VSSA}
 C {devices/lab_pin.sym} 420 220 0 0 {name=l40 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MP_D1 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MP_D1 L=0.7 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l41 lab=D1}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l42 lab=N1}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l43 lab=VDDA}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l44 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -140 0 0 {name=MN_D1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -140 0 0 {name=MN_D1 L=0.7 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l45 lab=D1}
 C {devices/lab_pin.sym} 580 -140 0 0 {name=l46 lab=N1}
 C {devices/lab_pin.sym} 620 -110 0 0 {name=l47 lab=VSSA}
 C {devices/lab_pin.sym} 620 -140 0 0 {name=l48 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MP_D2 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MP_D2 L=0.7 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=l49 lab=D2}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l50 lab=D1}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l51 lab=VDDA}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=l52 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -140 0 0 {name=MN_D2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -140 0 0 {name=MN_D2 L=0.7 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l53 lab=D2}
 C {devices/lab_pin.sym} 780 -140 0 0 {name=l54 lab=D1}
 C {devices/lab_pin.sym} 820 -110 0 0 {name=l55 lab=VSSA}
@@ -190,8 +190,9 @@ T {I1 1.5/1: drives I2, IR and the CKL chain} -60 -380 0 0 0.2 0.2 {}
 T {I2 3/1.5: CK (FIA reset gates, follower switch, E chain, ~10 fF)} 240 -380 0 0 0.2 0.2 {}
 T {always-on gate: stands in for I1 so CKB also passes two stages} -60 300 0 0 0.2 0.2 {}
 T {I3: CKB; IR: CKR in phase with CK} 240 300 0 0 0.2 0.2 {}
-T {D1, D2 at L = 0.5: CKL follows CK by ~0.4 ns at tt,
-where the FIA's gain is 2.0-2.6 at tt} 560 -380 0 0 0.2 0.2 {}
+T {D1, D2 at L = 0.7: CKL follows CK late enough for the FIA's gain
+to carry the drawn DP/DN wiring (at L = 0.5 the extracted core's
+trip points at ss_cold were not proven decisions)} 560 -380 0 0 0.2 0.2 {}
 T {CKL driver 3/1.5: latch tail and reset gates (~20 fF)} 1040 -380 0 0 0.2 0.2 {}
 T {E chain at L = 0.5: ~0.4 ns, the refill pulse width} 560 300 0 0 0.2 0.2 {}
 T {CKP = NOR(CK, E3): high for the E chain's delay after CK falls} 1240 320 0 0 0.2 0.2 {}
