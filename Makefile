@@ -43,8 +43,10 @@ test: netlists cosim layout
 	python3 tests/test_proof.py
 	python3 tests/test_exit_count.py
 	python3 tests/test_corner_header.py
-	signoff run signoff/keatrip_core.toml
-	signoff run $(CONFIG)
+	@# the drawn core's checks (one or two threads) run beside the models sign-off
+	@signoff run signoff/keatrip_core.toml > build/keatrip_core.signoff.log 2>&1 & core=$$!; \
+	  signoff run $(CONFIG); main=$$?; wait $$core; corest=$$?; \
+	  cat build/keatrip_core.signoff.log; test $$main -eq 0 -a $$corest -eq 0
 
 clean:
 	rm -rf build

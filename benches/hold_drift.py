@@ -20,6 +20,7 @@ def tag(value):
 
 def body():
     run = Run("hold_drift")
+    run.quick()
     run.saves += ["vdda", "vinn_s", "therm"]
     run.fixture()
     run.lines += ["itherm 0 therm dc 1m", "rtherm therm 0 1k tc1=%g" % TC]

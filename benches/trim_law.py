@@ -31,6 +31,7 @@ def fixture(run):
 def law(run, xs=XS, gain=True):
     """Trip points against the ideal load at the three VINN levels; with gain, the FIA's gain when
     CKL fires (x = 0, the input 0.5 mV either side of the trip point)."""
+    run.quick()
     run.start()
     run.set_code(0)
     for vcm in VCMS:
@@ -53,7 +54,7 @@ def law(run, xs=XS, gain=True):
             run.alter("vdiff", "vin")
             run.advance(2)
             run.control += [
-                "let t_rise = tstop - %g" % (PERIOD - 1.5e-9),
+                "let t_rise = tstop - %g" % run.phase,
                 "let ddiff = v(xdut.xcore.dp) - v(xdut.xcore.dn)",
                 "meas tran dd_%s_%s find ddiff when v(xdut.ckl)=%.4g rise=1 from=$&t_rise" % (v, side, 0.1 * run.vdd)]
             run.result("dd_%s_%s" % (v, side))

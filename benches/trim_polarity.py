@@ -7,6 +7,7 @@ from keabench import Run, main
 
 def body():
     run = Run("trim_polarity")
+    run.quick()
     run.fixture()
     run.start()
     for code, name in ((0, "trip0"), (8, "trip_p8"), (-8, "trip_n8")):

@@ -7,6 +7,7 @@ from keabench import K, Run, main
 
 def body():
     run = Run("trim_range")
+    run.quick()
     run.fixture()
     run.start()
     for code, name in ((0, "trip0"), (K, "trip_up"), (-K, "trip_down")):

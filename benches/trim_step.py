@@ -10,6 +10,7 @@ FINE = [(0, 1), (F - 1, F), (F + 1, F + 2), (2 * F, 2 * F + 1)]
 
 def body():
     run = Run("trim_step")
+    run.quick()
     run.fixture()
     run.start()
     codes = [0] + [m for m in MAGS[1:]] + [-m for m in MAGS[1:]]

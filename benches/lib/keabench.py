@@ -13,6 +13,11 @@ SAR_SPAN = 250e-3        # search bracket, volts either side of zero (full trim 
 SAR_BITS = 15            # 500 mV / 2^15 = 0.0153 mV
 WARMUP = 8               # cycles before the first trial
 MAXSTEP = 100e-12        # largest transient step (see Run.start): 25 ps gave the same trip points to 0.01 mV
+# One cycle per trial: the decision is read from the SR latch (node q) 2.8 ns after CLK rises,
+# once the retiming flop has taken it, and the next trial's input moves at that point; through
+# 1 kOhm it has 2.2 ns (six time constants) to settle before the next edge, against 1.5 ns when
+# TRIP is read at 3.5 ns, which needs a settling cycle per trial.
+QUICK_PHASE = 2.8e-9
 PROOF_MV = 1.0           # proof of decision: trials this far either side of a found trip point
 PROOF_TRIALS = 4
 
@@ -60,6 +65,7 @@ class Run:
         self.searches = []       # every search proves its decisions (see search)
         self.transients = 0
         self.hsa = True          # ngspice's HSPICE compatibility; off where d_cosim runs
+        self.phase, self.node, self.settle = 3.5e-9, "trip", 1    # pause, decision node, settling cycles
 
     # --- netlist -----------------------------------------------------------------------------
     def fixture(self, top="kt_comparator", code_drive=True):
@@ -89,10 +95,17 @@ class Run:
                           % (enables, inj, top))
 
     # --- control -----------------------------------------------------------------------------
-    def start(self, first_stop=3.5e-9, tmax=40e-6, maxstep=None):
+    def quick(self):
+        """One cycle per trial (QUICK_PHASE): searches read q and need no settling cycle."""
+        self.phase, self.node, self.settle = QUICK_PHASE, "xdut.q", 0
+        self.saves.append("xdut.q")
+
+    def start(self, first_stop=None, tmax=40e-6, maxstep=None):
         """Starts the transient and pauses it at the first stop (CLK low, after DEC has moved).
         The largest time step (KEATRIP_MAXSTEP, default MAXSTEP) bounds the cost per cycle; the
         truncation-error control refines the edges and the regeneration below it."""
+        if first_stop is None:
+            first_stop = self.phase
         if maxstep is None:
             maxstep = float(os.environ.get("KEATRIP_MAXSTEP", MAXSTEP))
         # A later transient (a new temperature or supply) starts from a fresh operating point in
@@ -131,15 +144,18 @@ class Run:
     def set_code(self, code):
         self.alter("vcode", int(code))
 
-    def read_decision(self, vector, node="trip"):
+    def read_decision(self, vector, node=None):
+        node = self.node if node is None else node
         self.control.append("let %s = v(%s)[length(v(%s)) - 1] gt %.4g" % (vector, node, node, self.vth))
 
-    def search(self, name, source="vdiff", node="trip", settle=1, pre=None, center=0.0, span=SAR_SPAN,
+    def search(self, name, source="vdiff", node=None, settle=None, pre=None, center=0.0, span=SAR_SPAN,
                bits=SAR_BITS, sense=1):
         """Successive approximation of the input of `source` at which the decision on `node`
         changes; the result (mV) is echoed as `name`. pre: (value, cycles) applied before each trial
         (the hysteresis bench). sense = -1 where a higher input gives decision 0. center: volts, or a
         control expression in volts."""
+        node = self.node if node is None else node
+        settle = self.settle if settle is None else settle
         if isinstance(center, str):
             self.control.append("let mid0 = %s" % center)
             center = "mid0"
