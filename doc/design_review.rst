@@ -4,8 +4,8 @@ Design review
 Each finding of the design review of the plan (R1-R15), of its second reading (C1-C2) and of
 the two reviews of the core's second version (V1-V5, W1-W5) is listed with its failing case,
 its severity, the fix taken into the plan or the reason for none, and the test or run that
-covers it. Figures are from the sign-off run of commit 8bace27 on the schematic netlists
-with the estimated wire loads (the core is not drawn yet), unless a row names another run.
+covers it. Figures are from the sign-off run of commit 4ef8eb4 with the core extracted from
+its drawing, unless a row names another run (8bace27 is the last sign-off on the schematic).
 Severity is high where the case breaks a row of the specification, medium where it breaks a
 project row or a budget, low where it only costs time or margin.
 
@@ -30,7 +30,7 @@ project row or a budget, low where it only costs time or margin.
      - high
      - lvt gates in kt_inswitch; settling discard in kt_cal
      - rows inswitch_ron and input_hysteresis
-     - R_on met (438.6 Ohm worst, ss_cold); hysteresis missed (0.23-0.43 mV): pending
+     - R_on met (438.6 Ohm worst, ss_cold); hysteresis bench mended (settled steps, codes 0 and full trim; core-hysteresis.md): 0.25 mV tt, 0.11 ff_hot, unproven at ss_cold and ss_hot: pending
    * - R3
      - VINN 0.7 and 1.1 V never simulated
      - high
@@ -41,14 +41,14 @@ project row or a budget, low where it only costs time or margin.
      - Offset drifts after calibration with temperature and supply
      - high
      - Hold-and-drift bench (C1)
-     - hold_drift (not built)
-     - open: listed as not built
+     - hold_drift (project row, four samples at tt)
+     - missed: 2.49 mV (sample 3), three samples unproven at 125 C 1.62 V; 0.65-7.00 mV on the schematic (core-hold-drift.md): pending
    * - R5
      - False trip on leaving CAL mode; an aborted search judges normal comparisons
      - high
      - SHORT = CAL_EN OR CAL_HOLD, TRIP = DEC OR BLANK, dropped windows, no acceptance after CAL_EN falls
      - logic_bench (CAL_EN dropped at every point of a window and of the cycle); transistor run of the exit (not built)
-     - answered in logic (failures = 0 at F = 63 and F = 61); the transistor run is listed as not built
+     - answered: logic_bench failures = 0 (F = 63 and F = 61); exit_transient (kt_cal in d_cosim, seven exit points, four corners) 0 failures
    * - R6
      - Search hangs or reuses stale state; TRIM_INIT overflow
      - high
@@ -60,19 +60,19 @@ project row or a budget, low where it only costs time or margin.
      - high
      - trim_law bench first; K = 127 with a unit near 1 fF (trim budget)
      - trim_law (twelve points), trim_range, trim_step
-     - met at tt (trim step 0.31-0.37 mV, range 20.2-23.7 mV); range missed at ss_cold (14.65 mV) and first step at ss_hot 0.7 V (0.85 mV): pending; trim law in docs/notes/core-second-version.md
+     - schematic after the latch fix: range 21.53 mV worst at ss_cold; extracted: step 0.49-0.50 mV at tt, unproven searches at the slow corners: pending (core-extracted.md)
    * - R8
      - Coarse boundary gaps at ss_cold extracted
      - high
      - Coarse element no larger than F units at ss_cold; a gap counts in trim_step
      - trim_step (boundary steps and folds)
-     - no gap at any corner: both boundary steps fold back (0.7-7.2 mV); coarse element at most 61.0 units at ss_cold; the extracted check waits for the drawn core
+     - no gap where measured: both boundary steps fold back (3.8-3.9 mV at tt extracted); unproven at ss_cold extracted: pending with trim_step
    * - R9
      - Decision budget at ss_cold
      - high
      - Sized at ss_cold first; lvt latch inputs; the FIA frozen once CKL fires
      - decision_time at every corner and VINN
-     - 1.08-1.85 ns where the latch decides; no decision at full trim at ss_cold 0.7 and 1.1 V: pending
+     - schematic after the latch fix 1.65-1.77 ns at ss_cold; extracted 2.35-2.54 ns at ss_cold and ss_hot 0.9 V, 1.42-2.04 ns elsewhere: pending (core-extracted.md, three attempts)
    * - R10
      - Trim switch R C rule caps x; regular-Vt gates dead at mid-rail
      - medium
@@ -90,13 +90,13 @@ project row or a budget, low where it only costs time or margin.
      - medium
      - Matched CAL path, measured
      - row cal_vs_normal
-     - missed: 0.66-1.22 mV at tt, ss_hot and ff_hot (0 at ss_cold): pending, not traced yet
+     - traced (core-cal-vs-normal.md): the mode-dependent source impedance; a matched CAL path gave 0.02-0.14 mV on a copy; extracted runs rail: pending
    * - R13
      - Simulation cost
      - low
      - Trip points searched inside one transient; cost printed per bench
      - CI time and the bench table in the README
-     - answered: the whole sign-off took 26 minutes on 8 cores
+     - extracted: 56 minutes on 8 cores, then one cycle per search trial (bench-one-cycle-trials.md); CI time in the README
    * - R14
      - Latch noise referred through the FIA's static gain
      - medium
@@ -113,8 +113,8 @@ project row or a budget, low where it only costs time or margin.
      - No bench holds an accepted code while temperature, supply or VINN move
      - high
      - hold_drift bench on mismatch samples, limit 1.5 mV
-     - hold_drift (not built)
-     - open: listed as not built
+     - hold_drift (project row)
+     - missed, see R4: pending
    * - C2
      - A 4.0 mV pre-trim sigma with the 1.3 guard needs 1,199 cycles for the worst of 500 samples
      - high
@@ -132,13 +132,13 @@ project row or a budget, low where it only costs time or margin.
      - high
      - CKL from an FIA replica (kt_fire)
      - trim_law (gain_at_ckl, spread); core-ckl-replica-attempts.md
-     - open: kt_fire not built after five detector attempts; S = 3.11 with the delay (pending kt_fire, trim_spread)
+     - open: kt_fire not built after five detector attempts; trim_spread row: S = 3.08 on the schematic, unproven extracted (pending kt_fire, trim_spread)
    * - V3
      - Re-centring the plates takes charge from DP/DN and drops their common mode below the latch threshold
      - high
      - Bodies on the rails; plates pre-centred on INN; VMID from a low-impedance replica
-     - decision_time at every corner; output common mode at CKL (not printed by a bench yet)
-     - decisions at every corner but ss_cold 0.7 and 1.1 V; the common mode at CKL is not printed yet (pending operating_points)
+     - decision_time at every corner; fia_cm_at_ckl (operating_points)
+     - common mode at CKL within 46.6 mV of VMID at every corner and VINN (met, extracted); kick-cancel devices on DP/DN (core-latch-reset-memory.md)
    * - V4
      - A spread of 2.0 does not close the trim budget at K = 63
      - high
@@ -167,8 +167,8 @@ project row or a budget, low where it only costs time or margin.
      - VMID = Vtn + 0.26 V puts the FIA's n pair in triode at ff_hot 1.1 V
      - medium
      - VMID near Vtn + 0.5 V
-     - trim_law and noise at ff_hot 1.1 V (gain at CKL); Vds - Vdsat not printed yet
-     - VMID 1.06-1.08 V (operating point of kt_vmid at the four corners); gain at CKL at ff_hot 1.1 V is 2.3; Vds - Vdsat not printed (pending operating_points)
+     - operating_points prints each pair's Vds - Vdsat at every corner and VINN
+     - n pair margin at least 386 mV on the schematic (core-fia-cm-at-ckl.md); VMID bias lowered so the p pair leaves triode at VINN 0.7 V hot
    * - W4
      - Plate re-centring puts 51 fC on DP/DN at ss_cold 1.1 V
      - high

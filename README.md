@@ -11,8 +11,11 @@ Calibration Methodology for Dynamic Comparators, sections 3.1 and 3.2) to SKY130
 
 The core is the second version of the plan: a tail-switched reservoir pre-centred on the
 threshold, the FIA frozen once the latch fires, and VMID from a replica of the latch input.
-It calibrates and trips at every corner on the schematic; the rows still open are listed
-below and in `signoff/pending`. The core is not drawn yet.
+The core (FIA, latch and both trim arrays) is drawn in Magic by one Tcl script
+(`layout/kt_core.tcl`, picture in `docs/layout.png`), passes DRC in Magic and KLayout and
+netgen LVS, and every bench simulates it extracted. On the extracted core the FIA's gain when
+the latch fires is about half the schematic's, and at the slow corners many trip points are
+no longer proven decisions; the rows still open are listed below and in `signoff/pending`.
 
 ## Block diagram
 
@@ -35,57 +38,72 @@ it), netlisted by the Makefile; kt_cal is `rtl/kt_cal.sv`.
 
 ## Results
 
-All figures are from one run of `signoff run signoff/keatrip.toml` on commit 8bace27, 25 Dec
-2026, on the schematic netlists with the core's estimated wire loads. Corners: tt 1.80 V 27 C,
-ss_cold 1.62 V -40 C, ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C. The mismatch rows run 20 fixed
-seeds (trim range) or 2 (calibration) at every corner. The verdict of that run was SIGNOFF FAIL
-because its pending list was the first cut's; every row it failed now stands in
-`signoff/pending` with its figures.
+All figures are from one run of `signoff run signoff/keatrip.toml` on commit 4ef8eb4, 25 Dec
+2026, with the core extracted from its drawing (C only) and the other blocks from their
+schematics; 56 minutes on 8 cores. Corners: tt 1.80 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V
+125 C, ff_hot 1.98 V 125 C. The mismatch rows run 20 fixed seeds (trim range) or 2 (calibration)
+at every corner. Every trip-point search ends with four trials 1 mV either side of the found
+point; where one reads the wrong way the point is not a proven decision and the run stops
+without a figure ("unproven"). The verdict of that run was SIGNOFF FAIL because its pending
+list still described the schematic; every row it failed now stands in `signoff/pending`.
 
 | specification row | limit | worst (where) | other figures | bench | state |
 |---|---|---|---|---|---|
-| trim range up | >= 20 mV | 14.65 mV (ss_cold, sample 7) | tt 20.17-23.19, ss_hot 26.92-33.71, ff_hot 28.99-33.04 | trim_range | missed at ss_cold, pending |
-| trim range down | >= 20 mV | 16.62 mV (ss_cold, sample 7) | tt 20.42-23.70, ss_hot 28.12-34.16, ff_hot 30.09-34.70 | trim_range | missed at ss_cold, pending |
-| trim covers offset | >= 0 mV | 7.80 mV (ss_cold, sample 17) | tt 10.64, ss_hot 19.37, ff_hot 20.50 | trim_range | met |
-| pre-trim offset sigma | reported | 3.74 mV (ss_cold) | 3.59-3.74 over the corners; plan's target 2.0 mV | trim_range | reported, over target |
-| trim step | <= 0.8 mV | 0.854 mV (ss_hot, VINN 0.7 V) | 0.79 ff_hot 0.7 V; 0.24-0.46 elsewhere | trim_step | missed at ss_hot 0.7 V, pending |
-| decision time | <= 2.0 ns | no decision (ss_cold, VINN 0.7 and 1.1 V) | 1.85 ss_cold 0.9 V; 1.58-1.68 ss_hot; 1.26-1.29 tt; 1.08-1.14 ff_hot | decision | missed at ss_cold, pending |
-| input-referred noise | <= 1.2 mV rms | 1.40 mV (ff_hot, VINN 0.7 V) | 1.26 ff_hot 0.9 and 1.1 V; 0.43-0.82 elsewhere | noise | missed at ff_hot, pending |
-| residual offset, transistors | <= 1.5 mV | 0.62 mV (ff_hot, 1.1 V, sample 1) | 0.01-0.62 mV over 16 runs | calibrate | met |
-| CAL_DONE cycles, transistors | <= 1024 | 261 (tt, 0.7 V, sample 2) | 192-261 | calibrate | met |
-| supply current | <= 150 uA | 142.2 uA (tt) | | supply | met |
+| trim range up | >= 20 mV | unproven in 32 of 80 runs (all ss_hot) | proven: ss_cold 27.59-34.20, ff_hot 39.28-43.99 | trim_range | pending |
+| trim range down | >= 20 mV | unproven in the same runs | proven: ss_cold 27.82-33.20, ff_hot 42.19-46.26 | trim_range | pending |
+| trim covers offset | >= 0 mV | unproven in the same runs | met in every proven run | trim_range | pending |
+| trim step | <= 0.8 mV | unproven at ss_cold, ss_hot, ff_hot | 0.50 tt 0.7 V, 0.49 tt 1.1 V | trim_step | pending |
+| decision time | <= 2.0 ns | 2.54 ns (ss_hot 0.9 V) | 2.35-2.50 ss_cold; 2.04 tt 1.1 V; 1.42-1.48 ff_hot | decision | pending |
+| input-referred noise | <= 1.2 mV rms | unproven at ss_hot and ss_cold 1.1 V | 0.32-0.77 where measured | noise | pending |
+| residual offset, transistors | <= 1.5 mV | 4.91 mV (ff_hot 0.7 V) | 3.67-3.91 tt; 7 of 16 runs unproven | calibrate | pending |
+| CAL_DONE cycles, transistors | <= 1024 | 491 (tt 0.7 V) | 353-491; 7 of 16 runs unproven | calibrate | pending |
+| supply current | <= 150 uA | 186.7 uA (tt) | 142.2 on the schematic | supply | pending |
 | Verilator bench | 0 failures | 0 | F = 63 and F = 61 builds | logic_bench | met |
 | model rows, Icarus reset test, logic flow | | not built | | | pending |
 | project: input gate R_on (R2) | <= 500 Ohm | 438.6 Ohm (ss_cold) | 109.8 ff_hot | inswitch_ron | met |
-| project: hysteresis (R2) | <= 0.1 mV | 0.43 mV (ss_hot) | 0.23 tt, 0.29 ff_hot, 0.32 ss_cold | hysteresis | missed, pending |
-| project: CAL against normal mode (R12) | <= 0.2 mV | 1.22 mV (ff_hot) | 0.66 tt, 0.98 ss_hot, 0 ss_cold | cal_vs_normal | missed, pending |
-| project: trim polarity | >= 1 mV | 1.95 mV (ss_cold) | 2.38 tt, 3.13 ss_hot, 3.60 ff_hot | trim_polarity | met |
+| project: hysteresis (R2) | <= 0.1 mV | 0.25 mV (tt) | 0.11 ff_hot; unproven at ss_cold, ss_hot | hysteresis | pending |
+| project: CAL against normal mode (R12) | <= 0.2 mV | railed at every corner | | cal_vs_normal | pending |
+| project: trim polarity | >= 1 mV | unproven at ss_cold, ss_hot | 3.05 tt, 4.20 ff_hot | trim_polarity | pending |
+| project: DP/DN common mode at CKL (V3, W4) | <= 50 mV | 46.6 mV (ss_hot) | 25.9-41.6 elsewhere | operating_points | met |
+| project: trim-law spread S (V1, V2, W5) | <= 2.45 | unproven at ss_cold 0.7 V | 3.08 on the schematic | trim_spread | pending |
+| project: offset held after calibration (C1) | <= 1.5 mV | 2.49 mV (sample 3) | samples 1, 2, 4 unproven at 125 C 1.62 V | hold_drift | pending |
+| project: VMID start-up | <= 30 ns | 104.9 ns (ss_hot) | 49.9-104.9 | vmid_startup | pending |
+| project: leaving CAL mode (R5) | 0 failures | 0 | seven exit points, four corners | exit_transient | met |
 
-The calibrate bench (same run) started every sample eight codes from its best code, on the
-side whose path crosses no coarse boundary; the search made 7-10 moves, 25-64% of its windows
-counted 1..21 (the seeded input noise of the .noise estimate, 0.41-1.41 mV rms, makes it
-dither), and 12 of the 16 searches ended on a window count of 9..13, four at the second
-reversal. Both planted faults were caught: the swapped trim arrays by trim_polarity, the
-shifted accept bounds by logic_bench.
+Planted faults: the shifted accept bounds were caught by logic_bench; the crossed enable buses
+(trim_swap) can catch nothing while trim_polarity is unproven at ss_cold and ss_hot, and stand
+in the pending list.
 
-The design bench trim_law (same run) puts an ideal capacitor on LP at VINN 0.7, 0.9 and 1.1 V.
-Its slope, the trip-point shift per unit of load over LP's own capacitance, is 17.9-21.2 mV
-at tt, 14.1-18.5 at ss_cold, 25.9-39.8 at ss_hot and 26.1-44.0 at ff_hot: the spread S over
-the twelve points is 3.11, against the plan's 2.45 (docs/notes/core-second-version.md). CKL
-comes from CK through a delay; the gain-referenced CKL of the plan is not built
-(docs/notes/core-ckl-replica-attempts.md).
+The drawn core (`signoff run signoff/keatrip_core.toml`, commit fb4b375, run by the layout
+work): 54.2 x 52.35 um (2,837 um2, over the architecture's 2,500 um2 target, a stretch row),
+zero DRC errors in Magic and KLayout, netgen LVS match (432 devices), C-only extraction with
+49 fF of wiring on each of LP and LN and 24 fF on each of DP and DN; offset of the extracted
+core at code 0 without mismatch 0.56 / 1.06 / 1.69 / 0.44 mV (tt / ss_cold / ss_hot / ff_hot,
+row at most 2.0 mV); the planted layout fault (seven trim units left off their X rail) is
+caught by LVS. Picture: `docs/layout.png`.
 
-Cost of the benches (R13): the whole sign-off took 26 minutes on 8 cores (193 CPU minutes), and
-`.ci/run` on a clean clone of commit 98c1ae5 with an empty HOME took 1,828 s for `make test`,
-ending SIGNOFF OPEN with the same figures.
+On the schematic with the drawn wiring's targets, the latch's reset and kick-cancel fix made
+the trim range at ss_cold 21.53 mV worst of 20 samples and the decision 1.65-1.77 ns there
+(docs/notes/core-latch-reset-memory.md); the extracted core's heavier DP/DN halves the FIA's
+gain when CKL fires, which is what the pending rows come back to (docs/notes/core-extracted.md).
 
-| bench | runs | simulated cycles per run | seconds per cycle |
-|---|---|---|---|
-| trim_range | 80 | 93 | 0.36-0.46 |
-| trim_step | 8 | 459 | 0.35-0.42 |
-| decision | 12 | 77 | 0.33-0.42 |
-| calibrate | 16 | 379-448 | 0.63-0.75 |
-| trim_law | 4 | 291 | 0.44-0.50 |
+Cost of the benches (R13): the sign-off run above took 56 minutes on 8 cores at 0.55-1.4 s per
+simulated cycle on the extracted core (0.35-0.75 on the schematic). Searches then moved to one
+cycle per trial for trim_range, trim_step, trim_polarity, trim_spread and hold_drift
+(docs/notes/bench-one-cycle-trials.md), and `make test` runs the drawn core's checks beside the
+models sign-off; the CI time of that state is given below.
+
+| bench | runs | simulated cycles per run (before -> after one-cycle trials) |
+|---|---|---|
+| trim_range | 80 | 123 -> 66 |
+| trim_step | 8 | 579 -> 294 |
+| decision | 12 | 93 |
+| calibrate | 16 | 353-491 (up to 1,100) |
+| hysteresis | 4 | 992 |
+| cal_vs_normal | 4 | 1,076 |
+| trim_spread | 1 (four corners) | 779 before |
+| hold_drift | 4 | 443 before |
+| vmid_startup | 4 | 320 |
 
 ## Tools this project needs
 
@@ -93,7 +111,8 @@ ending SIGNOFF OPEN with the same figures.
   row of the specification at every corner, sample and common mode, and every planted fault. Its
   last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
   that failed stands in `signoff/pending` with its reason.
-- ngspice 45 (with d_cosim), xschem, Verilator, Python 3, make, the SKY130 kit under `$PDK_ROOT`.
+- ngspice 45 (with d_cosim), xschem, Verilator, Magic, netgen, KLayout, Python 3, make, the
+  SKY130 kit under `$PDK_ROOT`.
 
 ## Two commands
 
@@ -107,9 +126,10 @@ ending SIGNOFF OPEN with the same figures.
 | path | what |
 |---|---|
 | `xschem/` | leaf cells: kt_inswitch, kt_clkbuf, kt_vmid, kt_fia, kt_latch, kt_trim_array, kt_srlatch, kt_retime_ff, kt_or2 |
-| `spice/` | kt_core, kt_comparator, and the core's estimated wire loads (until it is drawn) |
+| `spice/` | kt_core, kt_comparator |
+| `layout/`, `mk/layout.mk` | the core's Magic script, the offset deck of the drawn core, the layout picture's script |
 | `rtl/`, `tb/`, `mk/logic.mk` | kt_cal, its d_cosim wrapper, the Verilator bench |
 | `benches/` | the benches (command benches in Python), `benches/lib/` their shared parts |
-| `signoff/` | the locked limits, the configuration, the pending list |
-| `tests/` | the bench-top check and the planted faults |
+| `signoff/` | the locked limits, the models configuration (keatrip.toml), the drawn core's analog configuration (keatrip_core.toml), the pending list |
+| `tests/` | the bench-top check, the benches' own tests (proof of decision, exit count, corner headers) and the planted faults |
 | `doc/design_review.rst`, `docs/notes/` | the review table; one note per design failure met |
