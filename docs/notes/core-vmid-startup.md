@@ -28,3 +28,18 @@ range, which the datasheet would state and the bound would then include.
 
 Run: vmid_startup at tt, ss_cold, ss_hot and ff_hot, nominal (circuit of commit ab8f667, benches
 of the commit that adds them).
+
+## Attempts on the extracted core
+
+`signoff sim` of vmid_startup at ss_hot, nominal, extracted core, VMID bias lowered (R_BIAS
+L = 220, commit 9830d77 and after):
+
+| | decoupling MIM | after the 10 ns ramp |
+|---|---|---|
+| as drawn | 10 x 10 um | 104.9 ns |
+| 1 | 5 x 5 um | 49.9 ns |
+| 2 | 3 x 3 um | 39.9 ns |
+
+Neither meets 30 ns, and neither is kept: how far VMID moves while DP/DN reset onto it with the
+smaller capacitor is not checked yet. The lowered bias (about 4.5 uA, for the p pair's
+headroom at VINN 0.7 V hot) made the start-up slower than the 79.9 ns first measured.
