@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from keabench import F, K, PERIOD, ROOT, BenchError, Run, enable_nodes, main
+from keabench import F, K, PERIOD, ROOT, BenchError, Run, kt_cal_lines, main
 from noise_est import estimate
 
 COSIM = ROOT / "build/cosim/kt_cal_cosim.so"
@@ -27,31 +27,14 @@ def start_code(best):
 
 
 def cosim_lines(vdd):
-    """kt_cal in d_cosim: analog controls through adc bridges, its outputs through dac bridges.
-    In the instance line the first node of each vector is its most significant bit (rtl/kt_cal_cosim.sv)."""
-    nb = NB
-    enp = ["enp_c"] + ["enp_f%d" % j for j in range(F)]
-    enn = ["enn_c"] + ["enn_f%d" % j for j in range(F)]
-    ins = ["ti%d" % b for b in range(nb)] + ["dec", "cal_en", "reset", "clk"]
-    outs_low_first = ["cal_done", "cal_hold", "blank"] + ["trim%d" % b for b in range(nb)] + enp + enn
-    lines = [
-        "vreset reset 0 dc {vdd}",
-        "vcal cal_en 0 dc 0",
-    ] + ["vti%d ti%d 0 dc 0" % (b, b) for b in range(nb)] + [
-        ".model kt_adc adc_bridge(in_low=%.4g in_high=%.4g rise_delay=100p fall_delay=100p)" % (vdd / 2, vdd / 2),
-        ".model kt_dac dac_bridge(out_low=0 out_high=%.4g out_undef=%.4g t_rise=100p t_fall=100p)" % (vdd, vdd / 2),
-        "aadc [%s] [%s] kt_adc" % (" ".join(ins), " ".join(n + "_d" for n in ins)),
-        "acal [%s] [%s] kt_cal" % (" ".join(n + "_d" for n in reversed(ins[:nb])) + " " +
-                                   " ".join(n + "_d" for n in ins[nb:]),
-                                   " ".join(n + "_d" for n in reversed(outs_low_first))),
-        ".model kt_cal d_cosim simulation=\"%s\" delay=100p" % COSIM,
-        "adac [%s] [%s] kt_dac" % (" ".join(n + "_d" for n in outs_low_first), " ".join(outs_low_first)),
-        "* seeded input noise between the switches and the core, stepping at 3 ns (CLK low)",
-        "vnz nz 0 dc 0 trrandom(2 5n 3n {noise_sigma} 0)",
-        "vnzon nzon 0 dc 0",
-        "bvinj vinj 0 v = v(nz) * v(nzon)",
-    ]
-    return lines
+    """kt_cal in d_cosim with its controls held, and the seeded input noise."""
+    return (["vreset reset 0 dc {vdd}", "vcal cal_en 0 dc 0"]
+            + ["vti%d ti%d 0 dc 0" % (b, b) for b in range(NB)]
+            + kt_cal_lines(vdd)
+            + ["* seeded input noise between the switches and the core, stepping at 3 ns (CLK low)",
+               "vnz nz 0 dc 0 trrandom(2 5n 3n {noise_sigma} 0)",
+               "vnzon nzon 0 dc 0",
+               "bvinj vinj 0 v = v(nz) * v(nzon)"])
 
 
 def set_code_bits(run, vector):
