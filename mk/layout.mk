@@ -11,14 +11,11 @@ build/layout/kt_core.gds: layout/kt_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kt_core.tcl > build/layout/kt_core.log 2>&1
 	@test -s $@ || { tail -20 build/layout/kt_core.log; echo "magic wrote no $@"; exit 1; }
 
-# kt_core as the schematics give it, for LVS: the core's SPICE level without the wiring
-# estimate (the XWIRE instance and the .include of its model), and its three children.
+# kt_core as the schematics give it, for LVS: the core's SPICE level and its three children.
 layout-netlist: build/netlist/kt_core_lvs.spice
 build/netlist/kt_core_lvs.spice: spice/kt_core.spice build/netlist/kt_fia.spice build/netlist/kt_latch.spice build/netlist/kt_trim_array.spice
 	@mkdir -p build/netlist
-	{ cat build/netlist/kt_fia.spice build/netlist/kt_latch.spice build/netlist/kt_trim_array.spice; \
-	  awk '/^\.include[ \t]+kt_core_wireload/ {next} /^XWIRE/ {skip = 1; next} skip && /^\+/ {next} {skip = 0; print}' spice/kt_core.spice; } > $@
-	@! grep -qi 'wireload' $@ || { echo "$@ still names the wiring estimate"; exit 1; }
+	cat build/netlist/kt_fia.spice build/netlist/kt_latch.spice build/netlist/kt_trim_array.spice spice/kt_core.spice > $@
 
 layout-png: docs/layout.png
 docs/layout.png: build/layout/kt_core.gds layout/render.py
