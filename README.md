@@ -49,7 +49,7 @@ list still described the schematic; every row it failed now stands in `signoff/p
 
 | specification row | limit | worst (where) | other figures | bench | state |
 |---|---|---|---|---|---|
-| trim range up | >= 20 mV | unproven in 32 of 80 runs (all ss_hot) | proven: ss_cold 27.59-34.20, ff_hot 39.28-43.99 | trim_range | pending |
+| trim range up | >= 20 mV | unproven in 32 of 80 runs (all ss_hot); 47 of 80 in the CI run | proven: ss_cold 27.59-34.20, ff_hot 39.28-43.99 | trim_range | pending |
 | trim range down | >= 20 mV | unproven in the same runs | proven: ss_cold 27.82-33.20, ff_hot 42.19-46.26 | trim_range | pending |
 | trim covers offset | >= 0 mV | unproven in the same runs | met in every proven run | trim_range | pending |
 | trim step | <= 0.8 mV | unproven at ss_cold, ss_hot, ff_hot | 0.50 tt 0.7 V, 0.49 tt 1.1 V | trim_step | pending |
@@ -91,7 +91,10 @@ Cost of the benches (R13): the sign-off run above took 56 minutes on 8 cores at 
 simulated cycle on the extracted core (0.35-0.75 on the schematic). Searches then moved to one
 cycle per trial for trim_range, trim_step, trim_polarity, trim_spread and hold_drift
 (docs/notes/bench-one-cycle-trials.md), and `make test` runs the drawn core's checks beside the
-models sign-off; the CI time of that state is given below.
+models sign-off. `.ci/run` on a clean clone of commit 99248eb with an empty HOME passed (exit 0:
+SIGNOFF OPEN for keatrip, SIGNOFF PASS for keatrip_core) but `make test` took 3,153 s, over the
+50 minutes CI is given; the one-cycle read is also stricter at the slow corners (47 of 80
+trim_range runs unproven against 32), see docs/notes/bench-one-cycle-trials.md.
 
 | bench | runs | simulated cycles per run (before -> after one-cycle trials) |
 |---|---|---|

@@ -14,8 +14,11 @@ Run.quick() (benches/lib/keabench.py): the search reads the decision from the SR
 q) 2.8 ns after CLK rises, after the retiming flop has taken it, and moves the input at that
 point; the input then has 2.2 ns (six time constants, 0.2% of the step left) before the next
 edge, and each trial is one cycle. A decision that has not reached the SR latch by then is
-not taken, as before (the retiming flop samples it at the same time), and the four proof
-trials after each search still have to read right. trim_range, trim_step, trim_polarity,
+not taken, and the four proof trials after each search still have to read right. This read is
+stricter than TRIP's at the slow corners: the retiming flop samples on CK's falling edge, which
+comes later than 2.8 ns at ss_cold, and there the extracted core's decisions take 2.35-2.5 ns
+to |LP - LN| = VDDA/2. In the CI run of commit 99248eb trim_range had 47 of 80 runs unproven
+(all 20 at ss_cold) against 32 of 80 (9 at ss_cold) with two cycles per trial. trim_range, trim_step, trim_polarity,
 trim_law (and with it trim_spread) and hold_drift use it; decision, noise, hysteresis,
 cal_vs_normal and calibrate keep their own timing.
 
@@ -28,3 +31,7 @@ Check, nominal, extracted core, `signoff sim` on commit 4ef8eb4 with the change:
 
 The code-0 trip point is the same; the full-trim ones differ by 0.06 and 0.26 mV, within the
 band in which the last decisions still move the trip point (core-hysteresis.md).
+
+The CI run of commit 99248eb (clean clone, empty HOME) took 3,153 s for `make test`, over the
+50 minutes: the cut was not enough with the extracted core's 0.55-1.4 s per cycle, and the
+longest single runs (hysteresis and cal_vs_normal, about 1,000 cycles each) set the tail.
