@@ -2,7 +2,7 @@
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from keabench import K, Run, main
+from keabench import K, Run, main, narrow
 
 CODES = (0, K, -K)
 
@@ -37,7 +37,9 @@ def body():
         t = tag(code)
         run.set_code(code)
         run.advance(2)
-        run.search("plain_" + t, settle=1)
+        # code 0 within 31 mV of zero, full trim within 0 to 125 mV of zero on its own side
+        run.search("plain_" + t, settle=1, span=narrow(2 if code else 3),
+                   center=(code > 0) * narrow(2) - (code < 0) * narrow(2))
         center = "plain_%s / 1000" % t
         run.control += ["let pre_hi = %s + %g" % (center, PRE), "let pre_lo = %s - %g" % (center, PRE)]
         for mode, source in (("cal", "vinj"), ("norm", "vdiff")):

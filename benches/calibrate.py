@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from keabench import F, K, PERIOD, ROOT, BenchError, Run, kt_cal_lines, main
+from keabench import F, K, PERIOD, ROOT, BenchError, Run, kt_cal_lines, main, narrow
 from noise_est import estimate
 
 COSIM = ROOT / "build/cosim/kt_cal_cosim.so"
@@ -107,7 +107,7 @@ def body():
     for tag in ("clo", "chi"):
         set_code_bits(run, tag)
         run.advance(1)
-        run.search("trip_" + tag, node="dec")
+        run.search("trip_" + tag, node="dec", span=narrow(3))   # a step from zero; 31 mV beyond the range ends the run
     run.control += ["let best = clo", "if abs(trip_chi) lt abs(trip_clo)", "let best = chi", "end",
                     "let tbest = trip_clo", "if abs(trip_chi) lt abs(trip_clo)", "let tbest = trip_chi", "end"]
     run.result("best")
@@ -141,7 +141,7 @@ def body():
     run.alter("vnzon", 0.0)
     run.alter("vcal", 0.0)
     run.advance(3)
-    run.search("residual_trip")
+    run.search("residual_trip", span=narrow(3))
     run.run("calibration with kt_cal in d_cosim, seeded noise between the switches and the core")
     r = run.results
     best = int(round(run.get("best")))

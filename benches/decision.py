@@ -2,7 +2,7 @@
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from keabench import K, PERIOD, Run, main
+from keabench import K, PERIOD, Run, main, narrow
 
 
 def body():
@@ -17,7 +17,8 @@ def body():
     for code in (K, -K):
         side = "p" if code > 0 else "n"
         run.set_code(code)
-        run.search("trip_%s" % side)
+        # full trim moves the trip point 20 to 47 mV its own way: searched within 0 to 125 mV
+        run.search("trip_%s" % side, center=(1 if code > 0 else -1) * narrow(2), span=narrow(2))
         for sign, tag in ((1, "above"), (-1, "below")):
             name = "tdec_%s_%s" % (side, tag)
             run.control.append("let vin = trip_%s / 1000 + %g" % (side, sign * 1e-3))

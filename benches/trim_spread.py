@@ -46,7 +46,7 @@ def body():
     if len(corners) < 2:
         raise BenchError("trim_spread: the limits file lists %d corners" % len(corners))
     top = Path(env("SIGNOFF_DIR"))
-    runs, figures, points = [], {}, {}
+    runs, figures, points, failed = [], {}, {}, []
     for corner in corners:
         folder = top / corner["name"]
         folder.mkdir(exist_ok=True)
@@ -55,11 +55,22 @@ def body():
         run = Run("trim_spread", folder=folder, header=header, vdd=corner["vdd"])
         fixture(run)
         law(run, xs=(0.0, 0.25), gain=False)
-        run.run("trim-law slope at three VINN levels, %s" % corner["name"])
-        for vcm, slope in slopes(run).items():
-            points["%s_%s" % (corner["name"], tag(vcm))] = slope
-        figures["node_cap_ff_%s" % corner["name"]] = run.get("node_cap_ff")
+        # a corner that fails is reported with the others' slopes, and the bench then fails
+        try:
+            run.run("trim-law slope at three VINN levels, %s" % corner["name"])
+            for vcm, slope in slopes(run).items():
+                points["%s_%s" % (corner["name"], tag(vcm))] = slope
+            figures["node_cap_ff_%s" % corner["name"]] = run.get("node_cap_ff")
+        except BenchError as err:
+            failed.append("%s: %s" % (corner["name"], err))
         runs.append(run)
+    if failed:
+        measured = ", ".join("%s %.4g" % item for item in sorted(points.items()))
+        partial = ("; over these points alone most over least would be %.3f"
+                   % (max(points.values()) / min(points.values())) if len(points) > 1 else "")
+        raise BenchError("trim_spread: no spread, %d of %d corners failed (%s); slopes measured (mV per "
+                         "unit load): %s%s" % (len(failed), len(corners), " | ".join(failed),
+                                               measured or "none", partial))
     most = max(points, key=points.get)
     least = min(points, key=points.get)
     out = {"spread": points[most] / points[least], "slope_max_mv": points[most], "slope_min_mv": points[least]}

@@ -2,7 +2,7 @@
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from keabench import F, Run, main
+from keabench import F, Run, main, narrow
 
 MAGS = [0, 1, F - 1, F, F + 1, F + 2, 2 * F, 2 * F + 1]
 FINE = [(0, 1), (F - 1, F), (F + 1, F + 2), (2 * F, 2 * F + 1)]
@@ -13,10 +13,24 @@ def body():
     run.quick()
     run.fixture()
     run.start()
-    codes = [0] + [m for m in MAGS[1:]] + [-m for m in MAGS[1:]]
-    for code in codes:
-        run.set_code(code)
-        run.search("trip_%s%d" % ("n" if code < 0 else "p", abs(code)))
+    # Each code after the first of a pair is searched within 3.9 mV of its neighbour (a step of
+    # 0.8 mV is the limit), the coarse boundary within 7.8 mV (its fold), the first code of a pair
+    # within 62.5 mV of code 0's trip point, and code 0 within 31 mV of zero.
+    run.set_code(0)
+    run.search("trip_p0", span=narrow(3))
+    for side in ("p", "n"):
+        sign = 1 if side == "p" else -1
+        prev = "trip_p0"
+        for m in MAGS[1:]:
+            name = "trip_%s%d" % (side, m)
+            run.set_code(sign * m)
+            if m in (1, F, F + 2, 2 * F + 1):
+                run.search(name, center="%s / 1000" % prev, span=narrow(6))
+            elif m == F + 1:
+                run.search(name, center="%s / 1000" % prev, span=narrow(5))
+            else:
+                run.search(name, center="trip_p0 / 1000 + %d * %g" % (sign, narrow(2)), span=narrow(2))
+            prev = name
     run.run("trim steps at the first and last fine step of each coarse setting, both sides")
 
     def trip(side, m):

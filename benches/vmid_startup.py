@@ -4,8 +4,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 from keabench import F, PERIOD, BenchError, Run, main
 
-RAMPS = {"slow": 1e-6, "fast": 10e-9}
-RUN_TIME = 1.6e-6
+# supply ramp time and run length of each copy: each run ends 0.6 and 0.49 us after its ramp,
+# far beyond the settling it measures (under 0.11 us) plus the STEADY cycles that judge it
+RAMPS = {"slow": (1e-6, 1.6e-6), "fast": (10e-9, 0.5e-6)}
 TOL = 0.01            # within 1% of the final value
 STEADY = 20           # the last 20 samples must agree within a tenth of TOL
 SAMPLE_BEFORE = 0.1e-9    # each cycle's sample: just before CLK rises, at the end of the reset phase
@@ -54,40 +55,41 @@ def copy(name, ramp):
 
 
 def body():
-    run = Run("vmid_startup")
-    for name, ramp in RAMPS.items():
+    figures, runs = {}, []
+    for name, (ramp, run_time) in RAMPS.items():
+        # each ramp in a run of its own length: the fast ramp's copy needs a third of the slow one's
+        run = Run("vmid_startup")
         run.lines += copy(name, ramp)
-    nodes = ["vmid_%s" % n for n in RAMPS] + ["vdda_%s" % n for n in RAMPS]
-    run.control += ["save time " + " ".join(nodes),
-                    "tran 100p %g 0 100p" % RUN_TIME,
-                    "wrdata vmid.txt " + " ".join("v(%s)" % n for n in nodes)]
-    run.run("VMID from a supply ramp, the clock running")
+        nodes = ["vmid_" + name, "vdda_" + name]
+        run.control += ["save time " + " ".join(nodes),
+                        "tran 100p %g 0 100p" % run_time,
+                        "wrdata vmid_%s.txt %s" % (name, " ".join("v(%s)" % n for n in nodes))]
+        run.run("VMID from a supply ramp of %g s, the clock running" % ramp, tag="run_" + name)
+        runs.append(run)
 
-    rows = []
-    for line in (run.dir / "vmid.txt").read_text().splitlines():
-        try:
-            rows.append([float(x) for x in line.split()])
-        except ValueError:
-            continue
-    if not rows or len(rows[0]) != 2 * len(nodes):
-        raise BenchError("vmid_startup: vmid.txt holds no waveform")
-    figures = {}
-    for col, (name, ramp) in enumerate(RAMPS.items()):
+        rows = []
+        for line in (run.dir / ("vmid_%s.txt" % name)).read_text().splitlines():
+            try:
+                rows.append([float(x) for x in line.split()])
+            except ValueError:
+                continue
+        if not rows or len(rows[0]) != 2 * len(nodes):
+            raise BenchError("vmid_startup: vmid_%s.txt holds no waveform" % name)
         times, values, i = [], [], 0
         n = 1
-        while n * PERIOD - SAMPLE_BEFORE <= RUN_TIME:
+        while n * PERIOD - SAMPLE_BEFORE <= run_time:
             t = n * PERIOD - SAMPLE_BEFORE
             while i + 1 < len(rows) and rows[i + 1][0] <= t:
                 i += 1
             times.append(t)
-            values.append(rows[i][2 * col + 1])
+            values.append(rows[i][1])
             n += 1
         settled, final = settling(times, values)
         figures["settle_ns_" + name] = settled * 1e9
         figures["after_ramp_ns_" + name] = max(0.0, settled - ramp) * 1e9
         figures["vmid_v_" + name] = final
     figures = dict([("after_ramp_ns", max(figures["after_ramp_ns_" + n] for n in RAMPS))] + list(figures.items()))
-    return figures, [run]
+    return figures, runs
 
 
 if __name__ == "__main__":

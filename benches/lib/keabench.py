@@ -11,6 +11,9 @@ F = 63                   # fine units a side
 K = 2 * F + 1            # largest code magnitude
 SAR_SPAN = 250e-3        # search bracket, volts either side of zero (full trim reaches ~110 mV at ff_hot, VINN 0.7 V)
 SAR_BITS = 15            # 500 mV / 2^15 = 0.0153 mV
+# Where a trip point is known to lie near another, a search takes a narrower bracket of
+# SAR_SPAN / 2^n and n steps fewer, so that every search resolves the same 0.0153 mV; a trip
+# point outside its bracket ends the run (SEARCH_RAILED), it is never clipped.
 WARMUP = 8               # cycles before the first trial
 MAXSTEP = 100e-12        # largest transient step (see Run.start): 25 ps gave the same trip points to 0.01 mV
 # One cycle per trial: the decision is read from the SR latch (node q) 2.8 ns after CLK rises,
@@ -36,6 +39,19 @@ def env(name, default=None):
     if value is None:
         raise BenchError("%s is not set: run this bench through signoff" % name)
     return value
+
+
+def narrow(n):
+    """The bracket (volts either side of its centre) that takes n steps fewer than the widest."""
+    return SAR_SPAN / 2 ** n
+
+
+def bits_for(span):
+    """Successive-approximation steps that resolve +/-span to 2 SAR_SPAN / 2^SAR_BITS or finer."""
+    bits = SAR_BITS
+    while bits > 1 and span <= SAR_SPAN / 2 ** (SAR_BITS - bits + 1) * (1 + 1e-9):
+        bits -= 1
+    return bits
 
 
 def enable_nodes():
@@ -149,11 +165,14 @@ class Run:
         self.control.append("let %s = v(%s)[length(v(%s)) - 1] gt %.4g" % (vector, node, node, self.vth))
 
     def search(self, name, source="vdiff", node=None, settle=None, pre=None, center=0.0, span=SAR_SPAN,
-               bits=SAR_BITS, sense=1):
+               bits=None, sense=1):
         """Successive approximation of the input of `source` at which the decision on `node`
         changes; the result (mV) is echoed as `name`. pre: (value, cycles) applied before each trial
         (the hysteresis bench). sense = -1 where a higher input gives decision 0. center: volts, or a
-        control expression in volts."""
+        control expression in volts. bits: by default the fewest that resolve the bracket to
+        2 SAR_SPAN / 2^SAR_BITS (narrow(n) gives a bracket that needs n fewer)."""
+        if bits is None:
+            bits = bits_for(span)
         node = self.node if node is None else node
         settle = self.settle if settle is None else settle
         if isinstance(center, str):
@@ -177,22 +196,21 @@ class Run:
                          "if abs(%s - %s * 1000) gt %g" % (name, center, span * 1000 - 0.5),
                          "echo \"SEARCH_RAILED %s\"" % name, "quit", "end"]
         self.result(name)
-        self.prove(name, source, node, settle, pre, sense)
+        self.prove(name, source, node, settle, sense)
 
-    def prove(self, name, source, node, settle, pre, sense):
-        """Trials PROOF_MV either side of the found point, alternating, the first opposite to the
-        search's last decision; each must read its own way. A latch that stops deciding leaves
-        the SR latch and DEC holding, and a successive approximation on held values still
-        converges: this catches it. proof_<name> counts the trials that read right."""
+    def prove(self, name, source, node, settle, sense):
+        """Trials PROOF_MV either side of the found point in consecutive cycles, alternating, the
+        first opposite to the search's last decision; each must read its own way. A latch that
+        stops deciding leaves the SR latch and DEC holding, and a successive approximation on
+        held values still converges: this catches it. A search with a history (pre) is proved
+        the same way, without the history: each trial must overturn the decision before it, and
+        the trials lie PROOF_MV either side of the point that the history moved. proof_<name>
+        counts the trials that read right."""
         proof = "proof_" + name
         self.control += ["let want = 1 - dd", "let %s = 0" % proof]
         for trial in range(PROOF_TRIALS):
             self.control.append("let vin = %s / 1000 + %d * (2 * want - 1) * %g"
                                 % (name, 1 if sense > 0 else -1, PROOF_MV * 1e-3))
-            if pre:
-                value, cycles = pre
-                self.alter(source, value)
-                self.advance(cycles)
             self.alter(source, "vin")
             self.advance(settle + 1)
             self.read_decision("dd", node)

@@ -35,3 +35,39 @@ band in which the last decisions still move the trip point (core-hysteresis.md).
 The CI run of commit 99248eb (clean clone, empty HOME) took 3,153 s for `make test`, over the
 50 minutes: the cut was not enough with the extracted core's 0.55-1.4 s per cycle, and the
 longest single runs (hysteresis and cal_vs_normal, about 1,000 cycles each) set the tail.
+
+## Second cut: brackets that start near the answer, proofs without the history, VMID's runs
+
+Sim speed itself did not move: on a 20-cycle deck of the decision bench (tt, extracted core)
+the device evaluation is three quarters of the time (8.6 of 11.6 s), about 65-70 time points a
+cycle are set by the edges and the truncation error (a largest step of 200 or 500 ps instead
+of 100 ps gave 1,319 and 1,294 time points against 1,411, no faster), the KLU solver and
+`bypass` gained under 10%, the benches' code driver (128 behavioural sources) nothing, and
+dropping the 469 extracted capacitors under 0.05 fF about 10%, which would mean signing off on
+a netlist of our own. So the cut is in the cycles:
+
+- A search whose trip point is known to lie near another takes a bracket of 250 mV / 2^n and n
+  steps fewer (Run.search, narrow(), bits_for() in benches/lib/keabench.py), so every search
+  still resolves 0.0153 mV, and a trip point outside its bracket still ends the run
+  (SEARCH_RAILED). Code 0 is searched within 31 mV of zero, full trim within 0-125 mV on its
+  own side (trim_range, decision, the plain searches of hysteresis and cal_vs_normal), the
+  second code of each trim_step pair within 3.9 mV of the first and the coarse boundary within
+  7.8 mV, and calibrate's two codes around the sign change and its residual within 31 mV.
+- The proof of decision after a search with a history (hysteresis: ten decisions before each
+  trial; cal_vs_normal: four) no longer repeats the history before each of its four trials: the
+  trials alternate in consecutive cycles as after every other search, each overturning the
+  decision before it. That was 40 cycles a search, 240 of hysteresis' 992.
+- vmid_startup runs its two supply ramps as two runs of their own lengths (1.6 us for the 1 us
+  ramp, 0.5 us for the 10 ns ramp) instead of both copies for 1.6 us.
+- The project's rows are listed longest run first.
+
+Check, nominal, extracted core, `signoff sim` on commit 2dc00e6 with the change, against the
+same benches before it (before: the CI run of 99248eb, or a run of 2dc00e6 where named):
+
+| bench | before | after |
+|---|---|---|
+| trim_range tt | pre-trim 4.0207, up 31.616, down 31.845 mV; 66 cycles (2dc00e6) | 4.0207, 31.532, 31.792 mV; 59 cycles |
+| trim_step tt VINN 0.7 V | 0.4883 mV; 294 cycles | 0.4807 mV; 225 cycles |
+| decision tt VINN 0.7 V | 1.64 ns; 93 cycles | 1.6404 ns; 85 cycles |
+| hysteresis tt | 0.25 mV (each of the nine trip points the same); 992 cycles | 0.25 mV (the same nine); 738 cycles |
+| vmid_startup ss_hot | 104.9 ns; two copies, 320 cycles | 104.9 ns; 320 + 100 copy-cycles |
