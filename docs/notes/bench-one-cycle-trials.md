@@ -71,3 +71,5 @@ same benches before it (before: the CI run of 99248eb, or a run of 2dc00e6 where
 | decision tt VINN 0.7 V | 1.64 ns; 93 cycles | 1.6404 ns; 85 cycles |
 | hysteresis tt | 0.25 mV (each of the nine trip points the same); 992 cycles | 0.25 mV (the same nine); 738 cycles |
 | vmid_startup ss_hot | 104.9 ns; two copies, 320 cycles | 104.9 ns; 320 + 100 copy-cycles |
+| calibrate tt VINN 0.7 V | (two seeds in the CI run: 664-710 cycles) | nominal: 646 cycles, residual 4.0207 mV |
+| cal_vs_normal tt | rails at cal_ones_p0 | rails at cal_ones_p0 |
