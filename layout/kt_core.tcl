@@ -454,7 +454,10 @@ proc fia {} {
     lassign {20.9 21.5 22.1 22.7 23.3} a1 a2 a3 a4 a5
     lassign {26.5 27.1 27.7 28.3} b1 b2 b3 b4
     lassign {33.5 34.1 34.7 35.3 35.9 36.5 37.1 37.7} c1 c2 c3 c4 c5 c6 c7 c8
-    lassign {45.0 45.6 46.2 46.75} d1 d2 d3 d4
+    # d2 (INP) beside d4 (CK) and d3 (INN) beside d1 (CKEB): each input then lies beside one clock
+    # of each complementary pair over the same length (INP: CKB on b1, CK on d4; INN: CKE on b4,
+    # CKEB on d1), so that their edges kick both inputs alike
+    lassign {45.0 46.2 45.6 46.75} d1 d2 d3 d4
     lassign {49.0 49.6 50.2 50.8 51.4} e1 e2 e3 e4 e5
     foreach {s side} {1 0 -1 1} {
         set o [lindex {"" h} $side]
@@ -524,7 +527,7 @@ proc fia {} {
         r metal1 [expr {$xd - 0.115}] 44.2 [expr {$xd + 0.115}] 51.95
         # P2 (flipped, diffusion from 47.5): reset and plate replica
         mosb f${side}rp pfet_01v8_lvt 0.84 0.35 [expr {$x * 1.2}] 47.5 $ov
-        mosb f${side}ft pfet_01v8_lvt 0.42 1 [expr {$x * 2.8}] 47.5 $ov
+        mosb f${side}ft pfet_01v8_lvt 0.42 1 [expr {$x * 2.9}] 47.5 $ov
         tie f${side}rp 0 $e5
         tie f${side}rp 1 $e4
         tie f${side}ft 0 $e2
@@ -602,7 +605,7 @@ proc fia {} {
     bus $d2 -7.65 2.6
     bus $d3 -0.95 7.65
     bus $d4 -5.2 -4.8
-    bus $d4 -1.4 5.2
+    bus $d4 -4.0 5.2
     bus $e1 -5.55 5.55
     bus $e2 -8.35 8.35
     bus $e3 -9.05 9.05
