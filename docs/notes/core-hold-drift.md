@@ -32,3 +32,16 @@ the plan, pending), which is the same fix as the trim_spread row's.
 
 Runs: hold_drift at tt, mismatch samples 1 to 4 and 170001 to 170004 (circuit of commit ab8f667,
 benches of the commit that adds them).
+
+## On the extracted core
+
+| | change | run | result |
+|---|---|---|---|
+| 0 | (the drawn core, commit 99248eb) | CI run of 99248eb, hold_drift tt, samples 1-4 | sample 3 (code -4) 2.49 mV at 125 C, 1.62 V, VINN 0.7 V; samples 1, 2 and 4 unproven at 125 C, 1.62 V, VINN 0.7 V |
+| 1 | the input buses' clock coupling made symmetric (layout-input-clock-coupling.md): the held code no longer cancels a 4 mV offset that comes from clock kick through the source resistance and so moves with temperature and supply | `signoff sim` hold_drift tt, samples 1-4, commit 87f7c7e | sample 2 (code -1) 1.24 mV, sample 3 (code 6) 1.88 mV at 125 C, 1.98 V, VINN 0.7 V, sample 4 (code -2) 0.95 mV; sample 1 unproven at 125 C, 1.62 V, VINN 0.7 V |
+
+The trip points of this bench fall on steps of about 0.31 mV (0.0098, 0.30, 0.62, 0.95, 1.24,
+1.88 mV), far coarser than the search's 0.0195 mV: its last steps read one way whatever the
+input, as they would inside the band of the latch's memory of its last decisions
+(core-hysteresis.md). Not traced further; each figure here is uncertain by about a step. The gain at CKL is still not held (trim_spread), so the code's weight still
+moves with temperature and VINN.
