@@ -38,15 +38,17 @@ demo: netlists cosim layout
 signoff: netlists cosim layout
 	signoff run $(CONFIG)
 
+TESTS := tests/test_inj_top.py tests/test_proof.py tests/test_exit_count.py tests/test_corner_header.py
+
+# The project's own tests (one thread) and the drawn core's checks (one or two) run beside the
+# models sign-off; each prints its log at the end, and any failure fails the target.
 test: netlists cosim layout
-	python3 tests/test_inj_top.py
-	python3 tests/test_proof.py
-	python3 tests/test_exit_count.py
-	python3 tests/test_corner_header.py
-	@# the drawn core's checks (one or two threads) run beside the models sign-off
-	@signoff run signoff/keatrip_core.toml > build/keatrip_core.signoff.log 2>&1 & core=$$!; \
-	  signoff run $(CONFIG); main=$$?; wait $$core; corest=$$?; \
-	  cat build/keatrip_core.signoff.log; test $$main -eq 0 -a $$corest -eq 0
+	@{ set -e; for t in $(TESTS); do echo "== $$t"; python3 $$t; done; } > build/tests.log 2>&1 & tests=$$!; \
+	  signoff run signoff/keatrip_core.toml > build/keatrip_core.signoff.log 2>&1 & core=$$!; \
+	  signoff run $(CONFIG); main=$$?; wait $$tests; testst=$$?; wait $$core; corest=$$?; \
+	  cat build/tests.log build/keatrip_core.signoff.log; \
+	  echo "tests exit $$testst, keatrip_core exit $$corest, keatrip exit $$main"; \
+	  test $$main -eq 0 -a $$corest -eq 0 -a $$testst -eq 0
 
 clean:
 	rm -rf build
