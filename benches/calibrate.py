@@ -89,6 +89,7 @@ def body():
     if not COSIM.exists():
         raise BenchError("%s is missing: run make cosim" % COSIM)
     run = Run("calibrate")
+    run.quick()                  # the trip-point searches take one cycle a trial (keabench.QUICK_PHASE)
     run.hsa = False
     run.saves += ["dec", "cal_done", "blank"] + ["trim%d" % b for b in range(NB)]
     run.fixture(top="kt_comparator_inj", code_drive=False)
@@ -107,7 +108,7 @@ def body():
     for tag in ("clo", "chi"):
         set_code_bits(run, tag)
         run.advance(1)
-        run.search("trip_" + tag, node="dec", span=narrow(3))   # a step from zero; 31 mV beyond the range ends the run
+        run.search("trip_" + tag, span=narrow(3))   # a step from zero; 31 mV beyond the range ends the run
     run.control += ["let best = clo", "if abs(trip_chi) lt abs(trip_clo)", "let best = chi", "end",
                     "let tbest = trip_clo", "if abs(trip_chi) lt abs(trip_clo)", "let tbest = trip_chi", "end"]
     run.result("best")

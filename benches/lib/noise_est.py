@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from keabench import F, PERIOD, BenchError, Run, env
+from keabench import F, PERIOD, BenchError, Run, env, narrow
 
 HOLD_DROP = 0.3        # V below VDDA: latch trigger
 F_LOW = 1e5            # Hz: lower end of the integration
@@ -28,7 +28,7 @@ def transient(bench):
     run.fixture()
     run.start()
     run.set_code(0)
-    run.search("trip0")
+    run.search("trip0", span=narrow(3))      # code 0: within 31 mV of zero
     for sign, tag in ((1, "hi"), (-1, "lo")):
         run.control.append("let vin = trip0 / 1000 + %g" % (sign * 0.5e-3))
         run.alter("vdiff", "vin")
