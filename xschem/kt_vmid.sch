@@ -62,70 +62,12 @@ C {devices/lab_pin.sym} 220 550 0 0 {name=l40 lab=S9}
 C {devices/lab_pin.sym} 180 580 0 0 {name=l41 lab=VMID}
 C {devices/lab_pin.sym} 220 610 0 0 {name=l42 lab=VSSA}
 C {devices/lab_pin.sym} 220 580 0 0 {name=l43 lab=VSSA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 -260 0 0 {name=R_BIAS2 L=220 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 -290 0 0 {name=l46 lab=VDDA}
-C {devices/lab_pin.sym} 800 -230 0 0 {name=l47 lab=VMID}
-C {devices/lab_pin.sym} 780 -260 0 0 {name=l48 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -140 0 0 {name=MN_E1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -170 0 0 {name=l49 lab=VMID}
-C {devices/lab_pin.sym} 780 -140 0 0 {name=l50 lab=VMID}
-C {devices/lab_pin.sym} 820 -110 0 0 {name=l51 lab=U1}
-C {devices/lab_pin.sym} 820 -140 0 0 {name=l52 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -60 0 0 {name=MN_E2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -90 0 0 {name=l53 lab=U1}
-C {devices/lab_pin.sym} 780 -60 0 0 {name=l54 lab=VMID}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l55 lab=U2}
-C {devices/lab_pin.sym} 820 -60 0 0 {name=l56 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 20 0 0 {name=MN_E3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -10 0 0 {name=l57 lab=U2}
-C {devices/lab_pin.sym} 780 20 0 0 {name=l58 lab=VMID}
-C {devices/lab_pin.sym} 820 50 0 0 {name=l59 lab=U3}
-C {devices/lab_pin.sym} 820 20 0 0 {name=l60 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 100 0 0 {name=MN_E4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 70 0 0 {name=l61 lab=U3}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l62 lab=VMID}
-C {devices/lab_pin.sym} 820 130 0 0 {name=l63 lab=U4}
-C {devices/lab_pin.sym} 820 100 0 0 {name=l64 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 180 0 0 {name=MN_E5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 150 0 0 {name=l65 lab=U4}
-C {devices/lab_pin.sym} 780 180 0 0 {name=l66 lab=VMID}
-C {devices/lab_pin.sym} 820 210 0 0 {name=l67 lab=U5}
-C {devices/lab_pin.sym} 820 180 0 0 {name=l68 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 260 0 0 {name=MN_E6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l69 lab=U5}
-C {devices/lab_pin.sym} 780 260 0 0 {name=l70 lab=VMID}
-C {devices/lab_pin.sym} 820 290 0 0 {name=l71 lab=U6}
-C {devices/lab_pin.sym} 820 260 0 0 {name=l72 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 340 0 0 {name=MN_E7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 310 0 0 {name=l73 lab=U6}
-C {devices/lab_pin.sym} 780 340 0 0 {name=l74 lab=VMID}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l75 lab=U7}
-C {devices/lab_pin.sym} 820 340 0 0 {name=l76 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 420 0 0 {name=MN_E8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 390 0 0 {name=l77 lab=U7}
-C {devices/lab_pin.sym} 780 420 0 0 {name=l78 lab=VMID}
-C {devices/lab_pin.sym} 820 450 0 0 {name=l79 lab=U8}
-C {devices/lab_pin.sym} 820 420 0 0 {name=l80 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 500 0 0 {name=MN_E9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 470 0 0 {name=l81 lab=U8}
-C {devices/lab_pin.sym} 780 500 0 0 {name=l82 lab=VMID}
-C {devices/lab_pin.sym} 820 530 0 0 {name=l83 lab=U9}
-C {devices/lab_pin.sym} 820 500 0 0 {name=l84 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 580 0 0 {name=MN_E10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 550 0 0 {name=l85 lab=U9}
-C {devices/lab_pin.sym} 780 580 0 0 {name=l86 lab=VMID}
-C {devices/lab_pin.sym} 820 610 0 0 {name=l87 lab=VSSA}
-C {devices/lab_pin.sym} 820 580 0 0 {name=l88 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -60 0 0 {name=C_DEC model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -60 0 0 {name=C_DEC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -90 0 0 {name=l44 lab=VMID}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l45 lab=VSSA}
 T {bias ~4.5 uA from a high-poly resistor (L = 220): it moves far less over the corners
 than a pMOS source; no start-up circuit is needed} 260 -300 0 0 0.2 0.2 {}
-T {R_BIAS2 and MN_E1-E10: a second branch equal to the first, so the current density and
-VMID are unchanged and VMID's conductance doubles; one branch settled 105 ns after a 10 ns
-supply ramp at ss_hot, slowed by DP/DN's ~116 fF of reset load (docs/notes/core-vmid-startup.md)} 860 -340 0 0 0.2 0.2 {}
 T {ten lvt 0.42/0.15 in series, gates on VMID: a long diode built of the latch inputs'
 short devices, so VMID follows their threshold; the lower bias (L = 150 gave 1.06-1.08 V)
 keeps the p pair out of triode at VINN 0.7 V at the hot corners} 260 -120 0 0 0.2 0.2 {}
-T {3x3 um: 10x10 doubled VMID's time constant (~20 ns at ss_hot); the reset charge
-from DP/DN is held by the doubled bias instead} 560 -100 0 0 0.2 0.2 {}
+T {200 fF: holds VMID while DP/DN reset onto it} 560 -100 0 0 0.2 0.2 {}
