@@ -43,3 +43,55 @@ L = 220, commit 9830d77 and after):
 Neither meets 30 ns, and neither is kept: how far VMID moves while DP/DN reset onto it with the
 smaller capacitor is not checked yet. The lowered bias (about 4.5 uA, for the p pair's
 headroom at VINN 0.7 V hot) made the start-up slower than the 79.9 ns first measured.
+
+## Time constant and hold
+
+In the bench's own waveform (ss_hot, 10 ns ramp, commit 2dc00e6) VMID slews at about
+13 mV/ns up to 0.92 V and then closes on its final value with a time constant of 20 ns. With
+C_DEC 3x3 um the time constant is 10 ns, and with no C_DEC at all 9 ns, so the rest of VMID's
+load is about 165 fF (mostly DP/DN, about 58 fF each, tied to VMID through the reset switches
+while CK is low) and VMID's source resistance about 53 kOhm at ss_hot (the resistor and the
+stack's own conductance at about 3.5 uA). After a 10 ns ramp the error at the end of the ramp
+must then be under about 50 mV with the 10x10 um MIM, or under about 220 mV with 3x3 um, for
+VMID to be within 1% 30 ns later.
+
+C_DEC also sets how far VMID moves within a cycle. The value the FIA starts from (VMID just
+before CLK rises) read 1.0777 V at ss_hot with 10x10 um, 1.1017 V with 3x3 um and 1.1187 V
+with none, and VMID dips during the evaluation as the reset switches open.
+
+## Attempts after the extracted core
+
+Runs 1 and 2 used our own copy of the bench's 10 ns half (kt_clkbuf, kt_vmid and the
+extracted kt_core of commit 2dc00e6, ss_hot, nominal, the bench's settling rule), so that
+kt_vmid could be varied without rebuilding; run 3 is the bench itself.
+
+| | change | after the 10 ns ramp (ss_hot) | VMID before CLK rises | kept |
+|---|---|---|---|---|
+| 1a | follower boost: an nMOS from VDDA to VMID whose gate a sensor (lvt 0.42/4 against a 0.42/20 pMOS pull-up) holds high while VMID is low; C_DEC 3x3 um | 44.9 ns | 1.1017 V | no |
+| 1b | sensor of regular Vt (0.42/1, then 0.42/2) against a 0.42/10 pull-up (1.1 uA at tt), 2x2 um MIM from VDDA to the sensor node; C_DEC 3x3 um | 39.9 / 44.9 ns | 1.1038 V | no |
+| 2 | three more branches of R_BIAS and ten-device stacks, joined to VMID by a transmission gate until a 4x4 um MIM, charged by a 0.42/20 pMOS, passes an inverter's threshold; C_DEC 10x10 um | 174.9 ns | 1.0776 V | no |
+| 3 | a second branch equal to the first (R_BIAS2, ten more lvt 0.42/0.15), C_DEC 3x3 um (commit c8c05d9) | 24.9 ns (bench; own copy 29.9 ns) | 1.0833 V (bench) | no |
+
+- 1: the resistor alone brings VMID to 0.55-0.8 V by the end of the ramp, so the sensor
+  trips before the boost has done much; its trip sits near the sensor's threshold and cannot
+  be put within a few percent of VMID at every corner without a reference as good as VMID
+  itself. The last 25% then settles with the 10 ns time constant.
+- 2: the replica holds VMID 25 mV below its value with the clock running, because the charge
+  that DP/DN return to VMID at each reset lifts VMID by about 33 mV through the single
+  branch's 53 kOhm and only a quarter as much through four branches. When the window closes
+  (165 ns at ss_hot) VMID still has 2% to go at the 20 ns time constant.
+- 3: met the start-up bound at ss_hot (24.9 ns; VMID 1.0833 V against 1.0777 V), but the
+  hold did not hold. operating_points (commit c8c05d9) read the DP/DN common mode at CKL
+  45.1 mV above VMID at tt (25.9 mV on commit 2dc00e6, same bench) and 58.0 mV at ss_hot
+  (46.6 mV in the last sign-off run), against the 50 mV of fia_cm_at_ckl; VMID at CKL was
+  1.0155 V at tt against 1.0287 V, and the p pair's margin at VINN 0.7 V ss_hot read
+  -53.8 mV. The second branch also costs about 3.6 uA at tt. Reverted.
+
+## Status
+
+Not met after three attempts; vmid_startup stays at 104.9 ns (ss_hot). Meeting both the
+start-up bound and the hold with one time constant needs VMID's conductance raised in
+proportion to its capacitance: with C_DEC kept at 10x10 um, about four equal branches
+(estimate from the time constants above, not simulated), or about 11 uA more at tt, which the
+supply budget cannot pay. The other way is a clocked C_DEC (on VMID only while CK is high,
+when DP/DN are off it), which needs a clock pin on kt_vmid and was not simulated.
