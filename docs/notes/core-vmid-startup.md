@@ -70,7 +70,7 @@ kt_vmid could be varied without rebuilding; run 3 is the bench itself.
 | 1a | follower boost: an nMOS from VDDA to VMID whose gate a sensor (lvt 0.42/4 against a 0.42/20 pMOS pull-up) holds high while VMID is low; C_DEC 3x3 um | 44.9 ns | 1.1017 V | no |
 | 1b | sensor of regular Vt (0.42/1, then 0.42/2) against a 0.42/10 pull-up (1.1 uA at tt), 2x2 um MIM from VDDA to the sensor node; C_DEC 3x3 um | 39.9 / 44.9 ns | 1.1038 V | no |
 | 2 | three more branches of R_BIAS and ten-device stacks, joined to VMID by a transmission gate until a 4x4 um MIM, charged by a 0.42/20 pMOS, passes an inverter's threshold; C_DEC 10x10 um | 174.9 ns | 1.0776 V | no |
-| 3 | a second branch equal to the first (R_BIAS2, ten more lvt 0.42/0.15), C_DEC 3x3 um (commit c8c05d9) | 24.9 ns (bench; own copy 29.9 ns) | 1.0833 V (bench) | no |
+| 3 | a second branch equal to the first (R_BIAS2, ten more lvt 0.42/0.15), C_DEC 3x3 um (commit c8c05d9) | 24.9 ns (bench; own copy 29.9 ns); ss_cold 24.9 ns | 1.0833 V (bench) | no |
 
 - 1: the resistor alone brings VMID to 0.55-0.8 V by the end of the ramp, so the sensor
   trips before the boost has done much; its trip sits near the sensor's threshold and cannot

@@ -45,7 +45,7 @@ Each was run in a copy of the supply bench's circuit (kt_comparator with the ext
 commit 2dc00e6, tt, code +K, VINN 0.9 V, the input 10 mV either side of the trip point,
 80 ns, current over the last 40 ns), which reads 186.1 uA as drawn. CLK to CKL is taken at
 50%; the decision (|LP - LN| at half of VDDA, at 10 mV) took at most 1.29 ns as drawn and with 1
-and 3, and 1.33 ns with 2.
+and 3, and 1.33 ns with 2. The decisions alternated every cycle in each of these runs.
 
 | | change | supply (uA) | CLK to CKL rise / fall (ps) | kept |
 |---|---|---|---|---|
@@ -64,16 +64,15 @@ and 3, and 1.33 ns with 2.
 Together they would give about 5 uA. The buffer's own share (its gates, junctions and
 crossover) is about 17 uA of its 54 uA, and sizing recovers little of it.
 
-The current follows the time at which CKL fires far more than the buffer's sizing. With the
-delay devices at L 0.7 but the other devices of the delay chains at minimum (CKL 206 ps
-earlier), the same copy read 161.5 uA and the decision came about 270 ps sooner; with CKL
-146 ps later it read 187.2 uA. An early CKL shortens the FIA's integration and the latch's
-regeneration from a drooped DP/DN common mode, but it lowers the FIA's gain at CKL, which is
-why CKL was moved later (core-extracted.md, attempt 3).
+The time at which CKL fires moves the current little: with CKL rising 146 ps later the same
+copy read 187.2 uA. A variant with CKL 206 ps earlier read 161.5 uA, but there the trip point
+had moved outside the 10 mV steps and every decision went the same way (LN low), so it is not
+a saving; its split shows TRIP, the SR latch and the flop idle and the latch at 92 uA with
+only LN swinging.
 
 ## Status
 
-Not met after three attempts; supply_current stays at 186.7 uA (tt). The blocks around the
-core can give about 5 uA. Reaching 150 uA needs
-the latch and its wiring to come down by about 35 uA, or a CKL timing chosen for current
-and gain together.
+Not met after three attempts; supply_current stays at 186.7 uA (tt; the bench read 186.68 uA
+again on commit 987dbbc, whose circuit is that of 2dc00e6). The blocks around the
+core can give about 5 uA. Reaching 150 uA needs the latch and its wiring to come down by
+about 35 uA.
