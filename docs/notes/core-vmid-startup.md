@@ -80,18 +80,20 @@ kt_vmid could be varied without rebuilding; run 3 is the bench itself.
   that DP/DN return to VMID at each reset lifts VMID by about 33 mV through the single
   branch's 53 kOhm and only a quarter as much through four branches. When the window closes
   (165 ns at ss_hot) VMID still has 2% to go at the 20 ns time constant.
-- 3: met the start-up bound at ss_hot (24.9 ns; VMID 1.0833 V against 1.0777 V), but the
-  hold did not hold. operating_points (commit c8c05d9) read the DP/DN common mode at CKL
-  45.1 mV above VMID at tt (25.9 mV on commit 2dc00e6, same bench) and 58.0 mV at ss_hot
-  (46.6 mV in the last sign-off run), against the 50 mV of fia_cm_at_ckl; VMID at CKL was
-  1.0155 V at tt against 1.0287 V, and the p pair's margin at VINN 0.7 V ss_hot read
-  -53.8 mV. The second branch also costs about 3.6 uA at tt. Reverted.
+- 3: met the start-up bound at ss_hot and ss_cold (24.9 ns; VMID 1.0833 V against 1.0777 V
+  at ss_hot), but VMID held worse. operating_points on commit c8c05d9 read the DP/DN common
+  mode at CKL 45.1 mV above VMID at tt and 58.0 mV at ss_hot, against 25.9 and 46.6 mV on the
+  one-branch circuit (commit b093cf1) and the 50 mV of fia_cm_at_ckl. VMID at CKL fell from
+  1.0287 to 1.0155 V at tt, since it dips further during the evaluation with the smaller
+  MIM. The p pair's margin at VINN 0.7 V ss_hot read -53.8 mV against -52.2 mV. The second
+  branch also costs about 3.6 uA at tt. Reverted.
 
 ## Status
 
-Not met after three attempts; vmid_startup stays at 104.9 ns (ss_hot). Meeting both the
-start-up bound and the hold with one time constant needs VMID's conductance raised in
-proportion to its capacitance: with C_DEC kept at 10x10 um, about four equal branches
-(estimate from the time constants above, not simulated), or about 11 uA more at tt, which the
-supply budget cannot pay. The other way is a clocked C_DEC (on VMID only while CK is high,
-when DP/DN are off it), which needs a clock pin on kt_vmid and was not simulated.
+Not met after three attempts. With the circuit of commit 2dc00e6 (kept on this branch) the
+bench reads 104.9 ns at ss_hot (run on 2dc00e6), 94.9 ns at ss_cold, 64.9 ns at tt and
+49.9 ns at ff_hot. Meeting the start-up bound and the hold together needs VMID's conductance
+raised in proportion to its capacitance: with C_DEC kept at 10x10 um, about four equal
+branches (estimated from the time constants above, not simulated), or about 11 uA more at
+tt, which the supply budget cannot pay. The other way is a clocked C_DEC (on VMID only while
+CK is high, when DP/DN are off it), which needs a clock pin on kt_vmid and was not simulated.
