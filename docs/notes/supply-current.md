@@ -36,7 +36,7 @@ Most of the clock current is the core's own load. Summing the extracted wiring a
 area on each clock net gives CK 12 fF, CKB 8 fF, CKL 52 fF (latch tail, LP/LN and inner
 resets, kick cancel), CKE 6 fF, CKEB 18 fF, CKP 2 fF and CKPB 4 fF: 103 fF, or 37 uA at
 1.8 V and 200 MHz before the buffer's own gates and crossover current. The latch is 104 uA
-against the 75 uA of the plan's budget (latch and arrays), because the drawn LP/LN wiring
+against the 75 uA for latch and arrays in the architecture's budget (Budgets), because the drawn LP/LN wiring
 (49 fF each) and the trim load at full trim are charged from the rail every cycle.
 
 ## Attempts in the clock buffer and the periphery
@@ -44,8 +44,8 @@ against the 75 uA of the plan's budget (latch and arrays), because the drawn LP/
 Each was run in a copy of the supply bench's circuit (kt_comparator with the extracted core of
 commit 2dc00e6, tt, code +K, VINN 0.9 V, the input 10 mV either side of the trip point,
 80 ns, current over the last 40 ns), which reads 186.1 uA as drawn. CLK to CKL is taken at
-50%; the decision (|LP - LN| at half of VDDA, at 10 mV) took at most 1.29 ns as drawn and with 1
-and 3, and 1.33 ns with 2. The decisions alternated every cycle in each of these runs.
+50%. The decision (|LP - LN| at half of VDDA, at 10 mV) took at most 1.29 ns as drawn and
+with 1 and 3, and 1.33 ns with 2. The decisions alternated every cycle in each of these runs.
 
 | | change | supply (uA) | CLK to CKL rise / fall (ps) | kept |
 |---|---|---|---|---|
