@@ -39,6 +39,10 @@ resets, kick cancel), CKE 6 fF, CKEB 18 fF, CKP 2 fF and CKPB 4 fF: 103 fF, or 3
 against the 75 uA for latch and arrays in the architecture's budget (Budgets), because the drawn LP/LN wiring
 (49 fF each) and the trim load at full trim are charged from the rail every cycle.
 
+The same split at code 0 (no trim load, the input 10 mV either side of zero, decisions
+alternating) reads 171.2 uA, with the latch at 84.5 uA (LP and LN resets 20.4 uA each). Full
+trim therefore costs about 19 uA, and the macro misses 150 uA even untrimmed.
+
 ## Attempts in the clock buffer and the periphery
 
 Each was run in a copy of the supply bench's circuit (kt_comparator with the extracted core of
