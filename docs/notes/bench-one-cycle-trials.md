@@ -62,7 +62,8 @@ a netlist of our own. So the cut is in the cycles:
 - The project's rows are listed longest run first.
 - calibrate reads its three trip-point searches one cycle a trial as well (Run.quick(); the
   retiming flop takes the decision 2.68 ns after CLK rises at tt and 2.74 ns at ss_cold, CKR
-  measured on kt_clkbuf alone, so q read at 2.8 ns is the value the flop took), and the noise
+  measured on kt_clkbuf alone, so q read at 2.8 ns is the value the flop took, but for a
+  decision that lands in the 60-120 ps between), and the noise
   estimate's code-0 search takes the 31 mV bracket.
 
 Check, nominal, extracted core, `signoff sim` on commit 2dc00e6 with the change, against the
