@@ -61,7 +61,7 @@ with none, and VMID dips during the evaluation as the reset switches open.
 
 ## Attempts after the extracted core
 
-Runs 1 and 2 used our own copy of the bench's 10 ns half (kt_clkbuf, kt_vmid and the
+Runs 1 and 2 used a copy of the bench's 10 ns half (kt_clkbuf, kt_vmid and the
 extracted kt_core of commit 2dc00e6, ss_hot, nominal, the bench's settling rule), so that
 kt_vmid could be varied without rebuilding; run 3 is the bench itself.
 

@@ -9,7 +9,7 @@ allows 150 uA.
 
 ## Where the current goes
 
-We split VDDA into one source per block in a copy of the bench's netlist (kt_core's extracted
+VDDA was split into one source per block in a copy of the bench's netlist (kt_core's extracted
 devices sorted by the nets they touch, kt_clkbuf by the net each stage drives), same stimulus,
 tt, cycles 40 to 140 of a run started from the operating point. That copy reads 191.2 uA in
 all, against 186.7 uA in the bench.
