@@ -14,7 +14,7 @@ SAR_BITS = 15            # 500 mV / 2^15 = 0.0153 mV
 # Where a trip point is known to lie near another, a search takes a narrower bracket of
 # SAR_SPAN / 2^n and n steps fewer, so that every search resolves the same 0.0153 mV; a trip
 # point outside its bracket ends the run (SEARCH_RAILED), it is never clipped.
-WARMUP = 8               # cycles before the first trial
+WARMUP = 4               # cycles before the first trial: 4 and 8 gave the same trim_range at ff_hot to 0.001 mV
 MAXSTEP = 100e-12        # largest transient step (see Run.start): 25 ps gave the same trip points to 0.01 mV
 # One cycle per trial: the decision is read from the SR latch (node q) 2.8 ns after CLK rises,
 # once the retiming flop has taken it, and the next trial's input moves at that point; through
