@@ -219,8 +219,10 @@ proc coarseA {tag xi y0 s en xv} {
     sd ${tag}pi 0 [expr {$y0 - 3.03}]
     via 1 [col ${tag}pi 0] [expr {$y0 - 2.9}]
     r metal2 [xu 5.9] [expr {$y0 - 3.05}] [xu 11.73] [expr {$y0 - 2.75}]
-    # MP_SH: drain BC and source X leave in m3, each by an m2 jog
-    mos ${tag}ps pfet_01v8_lvt 0.42 0.35 [xu 9.3] [expr {$y0 - 1.65}] $o
+    # MP_SH: drain BC and source X leave in m3, each by an m2 jog; its gate contact on the EN_C
+    # bar, its 1 um diffusion hanging below it in the n-well island
+    set k [devcell pfet_01v8 1.0 0.15 1]
+    mos ${tag}ps pfet_01v8 1.0 0.15 [xu 9.3] [expr {$y0 - 1.3 - [dict get $::devs($k) gy]}] $o
     via 1 [col ${tag}ps 0] [expr {$y0 - 1.83}]
     r metal2 [col ${tag}ps 0] [expr {$y0 - 2.02}] [xu 10.14] [expr {$y0 - 1.64}]
     via 2 [xu 10.0] [expr {$y0 - 1.83}]

@@ -9,7 +9,7 @@ COARSE_MIM = (3.1, 3.1)         # cap_mim_m3_1 W, L
 COARSE_MOS = (2.52, 1.26, 6)    # each of two nfet_01v8 varactors W, L, nf
 COARSE_SWITCH = (8.0, 0.15, 4)  # plate pull-down W, L, nf
 SHORT_N = (0.42, 0.15)          # nfet_01v8_lvt
-SHORT_P = (0.42, 0.35)          # pfet_01v8_lvt
+SHORT_P = (1.0, 0.15)           # pfet_01v8
 INVERTER = (0.42, 0.15)
 
 # reasons printed beside the devices
@@ -28,8 +28,10 @@ NOTES = {
            "A MIM alone moves 1.76 times against the units (MIM corner, and the units' loss at ss mid-rail), "
            "a fold of 27.",
     "switch": "plate pull-down 8/0.15: 97 Ohm x 60 fF = 5.8 ps at ss_cold (9 ps at ss_hot), as a fine unit",
-    "short": "off: plate BC shorted to X by a minimum lvt gate (it conducts at mid-rail), so the MIM and "
-             "MC_C0/1 hold no charge and load X only through BC's junctions. BC is never left floating.",
+    "short": "off: plate BC shorted to X by a gate (the lvt nMOS conducts at mid-rail and below), so the MIM "
+             "and MC_C0/1 hold no charge and load X only through BC's junctions. BC is never left floating. "
+             "The pMOS 1/0.15 brings BC back up with X within the reset at ss_cold: a 0.42/0.35 lvt one left BC "
+             "of the side that fell 0.2 V low at the next CLK edge, drawing on X while the latch decided.",
 }
 
 
@@ -91,7 +93,7 @@ W, L, nf = COARSE_SWITCH
 sch.mos(0, 400, "MN_GND", "nfet_01v8", W, L, "BC", "EN_C", "VSSA", "VSSA", nf)
 sch.text(NOTES["switch"], -60, 450)
 sch.mos(0, 600, "MN_SH", "nfet_01v8_lvt", *SHORT_N, "X", "ENB_C", "BC", "VSSA")
-sch.mos(200, 600, "MP_SH", "pfet_01v8_lvt", *SHORT_P, "BC", "EN_C", "X", "VDDA")
+sch.mos(200, 600, "MP_SH", "pfet_01v8", *SHORT_P, "BC", "EN_C", "X", "VDDA")
 sch.text(NOTES["short"], -60, 650)
 sch.mos(0, 800, "MN_INVC", "nfet_01v8", *INVERTER, "ENB_C", "EN_C", "VSSA", "VSSA")
 sch.mos(200, 800, "MP_INVC", "pfet_01v8", *INVERTER, "ENB_C", "EN_C", "VDDA", "VDDA")
