@@ -351,14 +351,14 @@ proc mosb {name model w l x yb {orient ""}} {
 # line. Between the rows the gate channel, where each cross-coupled pair's gates meet on one
 # vertical (XP over XMN_XP); its buses from the bottom: CKL, LP's gates, DP|DN, LN's gates,
 # CKL again, so that each of DP, DN and CKL sees LP and LN alike (0.3 fF more CKL on one latch
-# node than the other moved the trip point by more than 2 mV). The 6 um cross pMOS and the
-# 4 um resets are drawn as 3 um and 2 um halves, so that the pMOS row stays 3 um high. The
-# VDDA tap lines up with the arrays' lowest n tap strip (0.6), and the VSSA tap (20.2) joins
-# a VSSA rail of the arrays by m2.
+# node than the other moved the trip point by more than 2 mV). The 8 um cross pMOS and the
+# 4 um resets are drawn as 2.67 um thirds and 2 um halves, so that the pMOS row stays 3 um
+# high. The VDDA tap lines up with the arrays' lowest n tap strip (0.6), and the VSSA tap
+# (20.2) joins a VSSA rail of the arrays by m2.
 proc latch {} {
     tap n [expr {-$::XS - 0.9}] [expr {$::XS + 0.9}] 0.6
     r nwell [expr {-$::XS - 0.7}] 0.15 [expr {$::XS + 0.7}] 1.05
-    r nwell -5.3 0.15 5.3 5.5
+    r nwell -6.7 0.15 6.7 5.5
     tap p -9.5 9.5 20.2
     # VSSA from the tap to the VSSA rail of the third pair's lower row
     set yv [expr {[rowy 2] - 1.395}]
@@ -377,21 +377,25 @@ proc latch {} {
         set o [expr {$s > 0 ? "" : "h"}]
         set ov [expr {$s > 0 ? "v" : "180"}]
         set x [expr {-$s}]
-        # pMOS: cross pair, reset of the latch node (two halves), reset of the inner node
-        mosb l${p}xp pfet_01v8 3 0.15 [expr {$x * 3.5}] 1.85 $o
-        mosb l${p}xq pfet_01v8 3 0.15 [expr {$x * 4.5}] 1.85 $o
+        # pMOS: cross pair (lvt, three thirds), reset of the latch node (two halves), reset of
+        # the inner node
+        mosb l${p}xp pfet_01v8_lvt 2.67 0.35 [expr {$x * 3.6}] 1.85 $o
+        mosb l${p}xq pfet_01v8_lvt 2.67 0.35 [expr {$x * 4.8}] 1.85 $o
+        mosb l${p}xr pfet_01v8_lvt 2.67 0.35 [expr {$x * 6.0}] 1.85 $o
         mosb l${p}rst pfet_01v8 2 0.15 [expr {$x * 2.5}] 1.85 $o
         mosb l${p}rsu pfet_01v8 2 0.15 [expr {$x * 1.5}] 1.85 $o
         mosb l${p}rsts pfet_01v8 1.5 0.15 [expr {$x * 0.5}] 1.85 $o
-        foreach d {xp xq rst rsu rsts} { sd l$p$d 1 0.75 }
-        foreach d {xp xq rst rsu} { tie l$p$d 0 1.3 }
-        # the second half of the cross pMOS takes its gate from the first's contact
-        r metal1 [expr {[gx l${p}xp] - 0.115}] [expr {[gy l${p}xp] - 0.115}] [expr {[gx l${p}xq] + 0.115}] [expr {[gy l${p}xp] + 0.115}]
+        foreach d {xp xq xr rst rsu rsts} { sd l$p$d 1 0.75 }
+        foreach d {xp xq xr rst rsu} { tie l$p$d 0 1.3 }
+        # the outer thirds of the cross pMOS take their gate from the first's contact
+        set xa [gx l${p}xp]
+        set xb [gx l${p}xr]
+        r metal1 [expr {min($xa, $xb) - 0.115}] [expr {[gy l${p}xp] - 0.115}] [expr {max($xa, $xb) + 0.115}] [expr {[gy l${p}xp] + 0.115}]
         bus 1.3 [expr {$x * $::XS}] [expr {$x * 1.6}]
         foreach d {rst rsu rsts} { tieg l$p$d $g1 }
         # nMOS, diffusion from 9.4: cross pair, input (lvt), tail half (drain inward), and
         # the kick cancel device (gate on DP, source and drain on CKL) outside the cross pair
-        mosb l${p}xn nfet_01v8 8 0.15 [expr {$x * 3.5}] 9.4 $ov
+        mosb l${p}xn nfet_01v8_lvt 8 0.15 [expr {$x * 3.5}] 9.4 $ov
         mosb l${p}in nfet_01v8_lvt 8 0.15 [expr {$x * 1.5}] 9.4 $ov
         mosb l${p}tl nfet_01v8 3 0.15 [expr {$x * 0.5}] 9.4 [expr {$s > 0 ? "180" : "v"}]
         mosb l${p}k nfet_01v8 1 0.5 [expr {$x * 4.7}] 9.4 $ov

@@ -17,12 +17,12 @@ C {devices/lab_pin.sym} 120 -270 0 0 {name=l1 lab=LP}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l2 lab=CKL}
 C {devices/lab_pin.sym} 120 -330 0 0 {name=l3 lab=VDDA}
 C {devices/lab_pin.sym} 120 -300 0 0 {name=l4 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MP_XP L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MP_XP L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l5 lab=LP}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=LN}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l7 lab=VDDA}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l8 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MP_XN L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MP_XN L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -270 0 0 {name=l9 lab=LN}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l10 lab=LP}
 C {devices/lab_pin.sym} 520 -330 0 0 {name=l11 lab=VDDA}
@@ -32,12 +32,12 @@ C {devices/lab_pin.sym} 720 -270 0 0 {name=l13 lab=LN}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l14 lab=CKL}
 C {devices/lab_pin.sym} 720 -330 0 0 {name=l15 lab=VDDA}
 C {devices/lab_pin.sym} 720 -300 0 0 {name=l16 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=MN_XP L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -140 0 0 {name=MN_XP L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l17 lab=LP}
 C {devices/lab_pin.sym} 280 -140 0 0 {name=l18 lab=LN}
 C {devices/lab_pin.sym} 320 -110 0 0 {name=l19 lab=SP}
 C {devices/lab_pin.sym} 320 -140 0 0 {name=l20 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -140 0 0 {name=MN_XN L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -140 0 0 {name=MN_XN L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -170 0 0 {name=l21 lab=LN}
 C {devices/lab_pin.sym} 480 -140 0 0 {name=l22 lab=LP}
 C {devices/lab_pin.sym} 520 -110 0 0 {name=l23 lab=SN}
@@ -69,9 +69,10 @@ C {devices/lab_pin.sym} 720 -90 0 0 {name=l43 lab=VDDA}
 C {devices/lab_pin.sym} 720 -60 0 0 {name=l44 lab=VDDA}
 T {reset 4/0.15: LP/LN back to VDDA with full trim within the
 low phase at ss_cold (2/0.15 left a memory of the last decision)} 760 -340 0 0 0.2 0.2 {}
-T {cross-coupled n 8/0.15, p 6/0.15: regenerate the full trim and the drawn
-wiring within the decision budget at ss_cold (p 3/0.15 took 2.2 ns there;
-n 12/0.15 brought back the memory of the last decision)} 560 -180 0 0 0.2 0.2 {}
+T {cross-coupled, both lvt: n 8/0.15, p 8/0.35. At ss_cold the latch nodes
+fall to mid-rail before regular-Vt devices conduct; the lower thresholds start
+the regeneration earlier (regular n 8/0.15, p 6/0.15 took 2.52 ns extracted
+at ss_cold VINN 0.7 V, 1.92 ns with these)} 560 -180 0 0 0.2 0.2 {}
 T {inputs, lvt 8/0.15: at VMID (Vtn + ~0.5 V at tt)
 they still conduct when the FIA's common mode sags} 560 -10 0 0 0.2 0.2 {}
 T {tail 6/0.15, fired by CKL} 460 220 0 0 0.2 0.2 {}
