@@ -372,7 +372,7 @@ proc latch {} {
     bus $g5 -5.75 5.75
     bus $g2 [expr {-$::XS - 0.15}] [expr {$::XS + 0.15}]
     bus $g4 [expr {-$::XS - 0.15}] [expr {$::XS + 0.15}]
-    bus 18.5 -1.45 1.45
+    bus 18.5 -2.4 2.4
     foreach {s p n} {1 P N -1 N P} {
         set o [expr {$s > 0 ? "" : "h"}]
         set ov [expr {$s > 0 ? "v" : "180"}]
@@ -393,11 +393,13 @@ proc latch {} {
         r metal1 [expr {min($xa, $xb) - 0.115}] [expr {[gy l${p}xp] - 0.115}] [expr {max($xa, $xb) + 0.115}] [expr {[gy l${p}xp] + 0.115}]
         bus 1.3 [expr {$x * $::XS}] [expr {$x * 1.6}]
         foreach d {rst rsu rsts} { tieg l$p$d $g1 }
-        # nMOS, diffusion from 9.4: cross pair, input (lvt), tail half (drain inward), and
-        # the kick cancel device (gate on DP, source and drain on CKL) outside the cross pair
+        # nMOS, diffusion from 9.4: cross pair, input (lvt, two halves), tail half (drain
+        # inward), and the kick cancel device (gate on DP, source and drain on CKL) outside the
+        # cross pair
         mosb l${p}xn nfet_01v8_lvt 8 0.15 [expr {$x * 3.5}] 9.4 $ov
         mosb l${p}in nfet_01v8_lvt 8 0.15 [expr {$x * 1.5}] 9.4 $ov
-        mosb l${p}tl nfet_01v8 3 0.15 [expr {$x * 0.5}] 9.4 [expr {$s > 0 ? "180" : "v"}]
+        mosb l${p}io nfet_01v8_lvt 8 0.15 [expr {$x * 2.5}] 9.4 $ov
+        mosb l${p}tl nfet_01v8 4.5 0.15 [expr {$x * 0.5}] 9.4 [expr {$s > 0 ? "180" : "v"}]
         mosb l${p}k nfet_01v8 1 0.5 [expr {$x * 4.7}] 9.4 $ov
         tieg l${p}k $g3
         foreach k {0 1} { sd l${p}k $k 10.85 }
@@ -407,12 +409,15 @@ proc latch {} {
         gt l${p}xp [gy l${p}xn]
         via 1 [gx l${p}xp] [expr {$s > 0 ? $g4 : $g2}]
         tieg l${p}in $g3
+        tieg l${p}io $g3
         tieg l${p}tl $g5
         bus $g3 [expr {$x * 6.95}] [expr {$x * 1.3}]
         via 2 [expr {$x * 6.8}] $g3
         tie l${p}xn 1 17.9
         tie l${p}in 0 17.9
         tie l${p}in 1 18.5
+        tie l${p}io 0 17.9
+        tie l${p}io 1 18.5
         tie l${p}tl 0 18.5
         sd l${p}tl 1 20.05
         tie l${p}xn 0 19.1

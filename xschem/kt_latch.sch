@@ -42,17 +42,17 @@ C {devices/lab_pin.sym} 520 -170 0 0 {name=l21 lab=LN}
 C {devices/lab_pin.sym} 480 -140 0 0 {name=l22 lab=LP}
 C {devices/lab_pin.sym} 520 -110 0 0 {name=l23 lab=SN}
 C {devices/lab_pin.sym} 520 -140 0 0 {name=l24 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 20 0 0 {name=MN_INP L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 20 0 0 {name=MN_INP L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -10 0 0 {name=l25 lab=SP}
 C {devices/lab_pin.sym} 280 20 0 0 {name=l26 lab=DP}
 C {devices/lab_pin.sym} 320 50 0 0 {name=l27 lab=TS}
 C {devices/lab_pin.sym} 320 20 0 0 {name=l28 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 20 0 0 {name=MN_INN L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 20 0 0 {name=MN_INN L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -10 0 0 {name=l29 lab=SN}
 C {devices/lab_pin.sym} 480 20 0 0 {name=l30 lab=DN}
 C {devices/lab_pin.sym} 520 50 0 0 {name=l31 lab=TS}
 C {devices/lab_pin.sym} 520 20 0 0 {name=l32 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MN_TAIL L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MN_TAIL L=0.15 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l33 lab=TS}
 C {devices/lab_pin.sym} 380 180 0 0 {name=l34 lab=CKL}
 C {devices/lab_pin.sym} 420 210 0 0 {name=l35 lab=VSSA}
@@ -73,9 +73,11 @@ T {cross-coupled, both lvt: n 8/0.15, p 8/0.35. At ss_cold the latch nodes
 fall to mid-rail before regular-Vt devices conduct; the lower thresholds start
 the regeneration earlier (regular n 8/0.15, p 6/0.15 took 2.52 ns extracted
 at ss_cold VINN 0.7 V, 1.92 ns with these)} 560 -180 0 0 0.2 0.2 {}
-T {inputs, lvt 8/0.15: at VMID (Vtn + ~0.5 V at tt)
-they still conduct when the FIA's common mode sags} 560 -10 0 0 0.2 0.2 {}
-T {tail 6/0.15, fired by CKL} 460 220 0 0 0.2 0.2 {}
+T {inputs, lvt 16/0.15: at VMID (Vtn + ~0.5 V at tt) they still conduct when
+the FIA's common mode sags. With the full trim's load the latch nodes' common-mode
+fall before regeneration set the decision time at ss_hot (8/0.15 with a 6/0.15
+tail: 2.12 ns extracted at ss_hot VINN 0.9 V)} 560 -10 0 0 0.2 0.2 {}
+T {tail 9/0.15, fired by CKL} 460 220 0 0 0.2 0.2 {}
 T {inner reset 1.5/0.15: SP/SN back to VDDA in reset, so no decision
 leaves its sign on the next (0.42/0.15 left part of it at ss_cold)} 760 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 180 0 0 {name=MN_KP L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
