@@ -352,7 +352,7 @@ proc mosb {name model w l x yb {orient ""}} {
 # vertical (XP over XMN_XP); its buses from the bottom: CKL, LP's gates, DP|DN, LN's gates,
 # CKL again, so that each of DP, DN and CKL sees LP and LN alike (0.3 fF more CKL on one latch
 # node than the other moved the trip point by more than 2 mV). The 8 um cross pMOS and the
-# 4 um resets are drawn as 2.67 um thirds and 2 um halves, so that the pMOS row stays 3 um
+# 6 um resets are drawn as 2.67 um thirds and 3 um halves, so that the pMOS row stays 3 um
 # high. The VDDA tap lines up with the arrays' lowest n tap strip (0.6), and the VSSA tap
 # (20.2) joins a VSSA rail of the arrays by m2.
 proc latch {} {
@@ -382,8 +382,8 @@ proc latch {} {
         mosb l${p}xp pfet_01v8_lvt 2.67 0.35 [expr {$x * 3.6}] 1.85 $o
         mosb l${p}xq pfet_01v8_lvt 2.67 0.35 [expr {$x * 4.8}] 1.85 $o
         mosb l${p}xr pfet_01v8_lvt 2.67 0.35 [expr {$x * 6.0}] 1.85 $o
-        mosb l${p}rst pfet_01v8 2 0.15 [expr {$x * 2.5}] 1.85 $o
-        mosb l${p}rsu pfet_01v8 2 0.15 [expr {$x * 1.5}] 1.85 $o
+        mosb l${p}rst pfet_01v8 3 0.15 [expr {$x * 2.5}] 1.85 $o
+        mosb l${p}rsu pfet_01v8 3 0.15 [expr {$x * 1.5}] 1.85 $o
         mosb l${p}rsts pfet_01v8 1.5 0.15 [expr {$x * 0.5}] 1.85 $o
         foreach d {xp xq xr rst rsu rsts} { sd l$p$d 1 0.75 }
         foreach d {xp xq xr rst rsu} { tie l$p$d 0 1.3 }

@@ -12,7 +12,7 @@ C {devices/opin.sym} 1900 -440 0 0 {name=p4 lab=LP}
 C {devices/opin.sym} 1900 -400 0 0 {name=p5 lab=LN}
 C {devices/iopin.sym} -600 -360 0 0 {name=p6 lab=VDDA}
 C {devices/iopin.sym} -600 -320 0 0 {name=p7 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MP_RSTP L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MP_RSTP L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -270 0 0 {name=l1 lab=LP}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l2 lab=CKL}
 C {devices/lab_pin.sym} 120 -330 0 0 {name=l3 lab=VDDA}
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 520 -270 0 0 {name=l9 lab=LN}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l10 lab=LP}
 C {devices/lab_pin.sym} 520 -330 0 0 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} 520 -300 0 0 {name=l12 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MP_RSTN L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MP_RSTN L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -270 0 0 {name=l13 lab=LN}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l14 lab=CKL}
 C {devices/lab_pin.sym} 720 -330 0 0 {name=l15 lab=VDDA}
@@ -67,8 +67,9 @@ C {devices/lab_pin.sym} 720 -30 0 0 {name=l41 lab=SN}
 C {devices/lab_pin.sym} 680 -60 0 0 {name=l42 lab=CKL}
 C {devices/lab_pin.sym} 720 -90 0 0 {name=l43 lab=VDDA}
 C {devices/lab_pin.sym} 720 -60 0 0 {name=l44 lab=VDDA}
-T {reset 4/0.15: LP/LN back to VDDA with full trim within the
-low phase at ss_cold (2/0.15 left a memory of the last decision)} 760 -340 0 0 0.2 0.2 {}
+T {reset 6/0.15: LP/LN back to VDDA with full trim within the low phase at
+ss_cold (2/0.15 left a memory of the last decision; 4/0.15 on the extracted
+core left the loaded node 2.6 mV lower at CKL after it had fallen)} 760 -340 0 0 0.2 0.2 {}
 T {cross-coupled, both lvt: n 8/0.15, p 8/0.35. At ss_cold the latch nodes
 fall to mid-rail before regular-Vt devices conduct; the lower thresholds start
 the regeneration earlier (regular n 8/0.15, p 6/0.15 took 2.52 ns extracted
