@@ -399,7 +399,7 @@ proc latch {} {
         mosb l${p}xn nfet_01v8_lvt 8 0.15 [expr {$x * 3.5}] 9.4 $ov
         mosb l${p}in nfet_01v8_lvt 8 0.15 [expr {$x * 1.5}] 9.4 $ov
         mosb l${p}io nfet_01v8_lvt 8 0.15 [expr {$x * 2.5}] 9.4 $ov
-        mosb l${p}tl nfet_01v8 4.5 0.15 [expr {$x * 0.5}] 9.4 [expr {$s > 0 ? "180" : "v"}]
+        mosb l${p}tl nfet_01v8 8 0.15 [expr {$x * 0.5}] 9.4 [expr {$s > 0 ? "180" : "v"}]
         mosb l${p}k nfet_01v8 1 0.5 [expr {$x * 4.7}] 9.4 $ov
         tieg l${p}k $g3
         foreach k {0 1} { sd l${p}k $k 10.85 }

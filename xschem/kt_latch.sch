@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 520 -10 0 0 {name=l29 lab=SN}
 C {devices/lab_pin.sym} 480 20 0 0 {name=l30 lab=DN}
 C {devices/lab_pin.sym} 520 50 0 0 {name=l31 lab=TS}
 C {devices/lab_pin.sym} 520 20 0 0 {name=l32 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MN_TAIL L=0.15 W=9 nf=1 mult=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MN_TAIL L=0.15 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l33 lab=TS}
 C {devices/lab_pin.sym} 380 180 0 0 {name=l34 lab=CKL}
 C {devices/lab_pin.sym} 420 210 0 0 {name=l35 lab=VSSA}
@@ -77,8 +77,11 @@ at ss_cold VINN 0.7 V, 1.92 ns with these)} 560 -180 0 0 0.2 0.2 {}
 T {inputs, lvt 16/0.15: at VMID (Vtn + ~0.5 V at tt) they still conduct when
 the FIA's common mode sags. With the full trim's load the latch nodes' common-mode
 fall before regeneration set the decision time at ss_hot (8/0.15 with a 6/0.15
-tail: 2.12 ns extracted at ss_hot VINN 0.9 V)} 560 -10 0 0 0.2 0.2 {}
-T {tail 9/0.15, fired by CKL} 460 220 0 0 0.2 0.2 {}
+tail: 2.12 ns extracted at ss_hot VINN 0.9 V). Wider inputs cost trim range
+(12 against 16 um: about 8% more range, 30 ps slower at ss_hot)} 560 -10 0 0 0.2 0.2 {}
+T {tail 16/0.15, fired by CKL: against 9/0.15 it gave 1.943 ns for 1.977 at
+ss_hot VINN 0.9 V and a trim range of 24.4 / 24.8 mV for 21.1 / 22.1 at tt
+(extracted core)} 460 220 0 0 0.2 0.2 {}
 T {inner reset 1.5/0.15: SP/SN back to VDDA in reset, so no decision
 leaves its sign on the next (0.42/0.15 left part of it at ss_cold)} 760 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 180 0 0 {name=MN_KP L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
