@@ -53,3 +53,13 @@ After the fix (nominal unless stated):
 
 Runs: `signoff sim` of that scratch bench and of decision, trim_range, trim_step and noise at
 the corners named, on commit 4550fc2 with the latch changed (the change is the next commit).
+
+## On the extracted core
+
+The drawn wiring (LP/LN 49-51 fF) brought both memories back at the slow corners; the traces
+and runs are in core-extracted.md. At code 0 it was the coarse element's off plate BC, which
+lagged X by 215 mV at the next CLK edge at ss_cold behind its 0.42/0.35 lvt pMOS: that pMOS is
+now 1/0.15. At full trim, once the latch was made faster (lvt cross pair, 16 um inputs), the
+loaded node after it had fallen came back through the 4/0.15 reset with a 0.34 ns time
+constant and stood 2.6 mV lower at CKL than after the other node had fallen: the reset is now
+6/0.15, drawn as two 3 um halves (5 um still left the search at +K unproven on a copy).
