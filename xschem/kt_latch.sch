@@ -73,13 +73,13 @@ core left the loaded node 2.6 mV lower at CKL after it had fallen)} 760 -340 0 0
 T {cross-coupled, both lvt: n 8/0.15, p 8/0.35. At ss_cold the latch nodes
 fall to mid-rail before regular-Vt devices conduct; the lower thresholds start
 the regeneration earlier (regular n 8/0.15, p 6/0.15 took 2.52 ns extracted
-at ss_cold VINN 0.7 V, 1.92 ns with these)} 560 -180 0 0 0.2 0.2 {}
+at ss_cold VINN 0.7 V, 1.94 ns with these)} 560 -180 0 0 0.2 0.2 {}
 T {inputs, lvt 16/0.15: at VMID (Vtn + ~0.5 V at tt) they still conduct when
 the FIA's common mode sags. With the full trim's load the latch nodes' common-mode
 fall before regeneration set the decision time at ss_hot (8/0.15 with a 6/0.15
 tail: 2.12 ns extracted at ss_hot VINN 0.9 V). Wider inputs cost trim range
 (12 against 16 um: about 8% more range, 30 ps slower at ss_hot)} 560 -10 0 0 0.2 0.2 {}
-T {tail 16/0.15, fired by CKL: against 9/0.15 it gave 1.943 ns for 1.977 at
+T {tail 16/0.15, fired by CKL: against 9/0.15 it gave 1.936 ns for 1.977 at
 ss_hot VINN 0.9 V and a trim range of 24.4 / 24.8 mV for 21.1 / 22.1 at tt
 (extracted core)} 460 220 0 0 0.2 0.2 {}
 T {inner reset 1.5/0.15: SP/SN back to VDDA in reset, so no decision
