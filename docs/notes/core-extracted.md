@@ -33,7 +33,7 @@ changed by hand, run in the same deck: a trace, not a record of the commit.
 | 5 | latch cross pair lvt: nMOS 8/0.15, pMOS 6/0.15 -> 8/0.35 (three 2.67 um thirds), 9f9dfd2 | decision ss_cold 0.7 V 1.938 ns; trim_step ss_hot 0.7 V 0.610 mV; decision ss_hot 0.9 V 2.12 ns on a copy; kept |
 | 6 | latch input pair 8 -> 16 um (two 8 um halves), tail 6 -> 9 um, 2a40925 | decision ss_cold 0.7 V 1.833 ns, ss_hot 1.961 / 1.951 / 1.957 ns at 0.7 / 0.9 / 1.1 V; trim_step ss_hot 0.7 V 0.626 mV; trim_range ss_hot up 32.85, down 33.08 mV; trim_range ss_cold unproven at +K (trip_up trial 2); kept, with 7 |
 | 7 | LP/LN reset 4 -> 6 um (two 3 um halves), 6c03e0e | trim_range ss_cold up 22.64, down 21.90, cover 18.23 mV; ss_hot up 31.88, down 32.67 mV; tt up 21.06, down 22.06 mV; decision ss_cold 0.7 V 1.822 ns, ss_hot 0.9 V 1.977 ns, tt 1.1 V 1.577 ns, ff_hot 1.1 V 1.390 ns; trim_step ss_hot 0.7 V 0.504 mV; kept |
-| 8 | latch tail 9 -> 16 um (two 8 um halves), b35270a | trim_range (up / down / cover, pre-trim, mV): ss_cold 25.51 / 25.15 / 21.48, 3.67; ss_hot 38.39 / 38.93 / 35.81, 3.12; tt 24.35 / 24.80 / 20.50, 4.30; ff_hot 34.01 / 34.90 / 29.78, 5.12. decision: ss_cold 0.7 V 1.851 ns, ss_hot 0.9 V 1.936 ns, tt 1.1 V 1.500 ns, ff_hot 1.1 V 1.334 ns. trim_step ss_hot 0.7 V 0.732 mV. supply tt 212.0 uA; kept |
+| 8 | latch tail 9 -> 16 um (two 8 um halves), b35270a | trim_range (up / down / cover, pre-trim, mV): ss_cold 25.51 / 25.15 / 21.48, 3.67; ss_hot 38.39 / 38.93 / 35.81, 3.12; tt 24.35 / 24.80 / 20.50, 4.30; ff_hot 34.01 / 34.90 / 29.78, 5.12. decision: ss_cold 0.7 V 1.851 ns, ss_hot 1.998 / 1.936 / 1.949 ns at 0.7 / 0.9 / 1.1 V, tt 1.1 V 1.500 ns, ff_hot 1.1 V 1.334 ns. trim_step ss_hot 0.7 V 0.732 mV. supply tt 212.0 uA; kept |
 
 Wiring (`signoff run signoff/keatrip_core.toml`, pex figure and per-net totals of its netlist):
 
@@ -93,6 +93,10 @@ decision at the other VINN points of ss_cold, tt and ff_hot, and the benches tha
 points near full trim (trim_polarity, trim_spread, noise, hysteresis, cal_vs_normal, calibrate,
 hold_drift).
 
+- **Decision time at ss_hot VINN 0.7 V** is 1.998 ns, 2 ps inside the limit, and its slowest
+  case (-K, 1 mV below) is 60 ps slower than the other three: a small change anywhere near the
+  latch or CKL can put the row back over 2.0 ns. Above 16 um the input and the tail need a
+  taller nMOS row in the drawing.
 - **Trim range.** The faster latch gave back much of the range: tt 24.35 / 24.80 mV and ss_cold
   25.51 / 25.15 mV nominal, 4.4-5.5 mV above the 20 mV limit, where the 20 samples of 4ef8eb4
   spread about 6.6 mV at ss_cold. The architecture's budget asks 22 mV at the weakest point.
