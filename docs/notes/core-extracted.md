@@ -88,10 +88,12 @@ clean, LVS match, the planted layout fault caught by LVS).
 
 ## What is left
 
-At b35270a every run above is met or proven, nominal. Not run on it: the 20-sample trim_range,
-decision at the other VINN points of ss_cold, tt and ff_hot, and the benches that search trip
-points near full trim (trim_polarity, trim_spread, noise, hysteresis, cal_vs_normal, calibrate,
-hold_drift).
+At b35270a every run above is met or proven, nominal. On 387336d (the same circuit; notes and
+comments since) also: decision ss_cold 1.1 V 1.932 ns, ff_hot 0.7 V 1.327 ns; noise ss_hot
+0.7 V 0.541 mV rms (gain at trigger 1.46); trim_polarity ss_hot 3.34 mV. Not run: the 20-sample
+trim_range, decision at ss_cold 0.9 V, tt 0.7 and 0.9 V and ff_hot 0.9 V, noise and
+trim_polarity at the other corners, trim_spread, hysteresis, cal_vs_normal, calibrate and
+hold_drift.
 
 - **Decision time at ss_hot VINN 0.7 V** is 1.998 ns, 2 ps inside the limit, and its slowest
   case (-K, 1 mV below) is 60 ps slower than the other three: a small change anywhere near the
