@@ -219,8 +219,10 @@ proc coarseA {tag xi y0 s en xv} {
     sd ${tag}pi 0 [expr {$y0 - 3.03}]
     via 1 [col ${tag}pi 0] [expr {$y0 - 2.9}]
     r metal2 [xu 5.9] [expr {$y0 - 3.05}] [xu 11.73] [expr {$y0 - 2.75}]
-    # MP_SH: drain BC and source X leave in m3, each by an m2 jog
-    mos ${tag}ps pfet_01v8_lvt 0.42 0.35 [xu 9.3] [expr {$y0 - 1.65}] $o
+    # MP_SH: drain BC and source X leave in m3, each by an m2 jog; its gate contact on the EN_C
+    # bar, its 1 um diffusion hanging below it in the n-well island
+    set k [devcell pfet_01v8 1.0 0.15 1]
+    mos ${tag}ps pfet_01v8 1.0 0.15 [xu 9.3] [expr {$y0 - 1.3 - [dict get $::devs($k) gy]}] $o
     via 1 [col ${tag}ps 0] [expr {$y0 - 1.83}]
     r metal2 [col ${tag}ps 0] [expr {$y0 - 2.02}] [xu 10.14] [expr {$y0 - 1.64}]
     via 2 [xu 10.0] [expr {$y0 - 1.83}]
@@ -349,14 +351,14 @@ proc mosb {name model w l x yb {orient ""}} {
 # line. Between the rows the gate channel, where each cross-coupled pair's gates meet on one
 # vertical (XP over XMN_XP); its buses from the bottom: CKL, LP's gates, DP|DN, LN's gates,
 # CKL again, so that each of DP, DN and CKL sees LP and LN alike (0.3 fF more CKL on one latch
-# node than the other moved the trip point by more than 2 mV). The 6 um cross pMOS and the
-# 4 um resets are drawn as 3 um and 2 um halves, so that the pMOS row stays 3 um high. The
-# VDDA tap lines up with the arrays' lowest n tap strip (0.6), and the VSSA tap (20.2) joins
-# a VSSA rail of the arrays by m2.
+# node than the other moved the trip point by more than 2 mV). The 8 um cross pMOS and the
+# 6 um resets are drawn as 2.67 um thirds and 3 um halves, so that the pMOS row stays 3 um
+# high. The VDDA tap lines up with the arrays' lowest n tap strip (0.6), and the VSSA tap
+# (20.2) joins a VSSA rail of the arrays by m2.
 proc latch {} {
     tap n [expr {-$::XS - 0.9}] [expr {$::XS + 0.9}] 0.6
     r nwell [expr {-$::XS - 0.7}] 0.15 [expr {$::XS + 0.7}] 1.05
-    r nwell -5.3 0.15 5.3 5.5
+    r nwell -6.7 0.15 6.7 5.5
     tap p -9.5 9.5 20.2
     # VSSA from the tap to the VSSA rail of the third pair's lower row
     set yv [expr {[rowy 2] - 1.395}]
@@ -370,28 +372,34 @@ proc latch {} {
     bus $g5 -5.75 5.75
     bus $g2 [expr {-$::XS - 0.15}] [expr {$::XS + 0.15}]
     bus $g4 [expr {-$::XS - 0.15}] [expr {$::XS + 0.15}]
-    bus 18.5 -1.45 1.45
+    bus 18.5 -2.4 2.4
     foreach {s p n} {1 P N -1 N P} {
         set o [expr {$s > 0 ? "" : "h"}]
         set ov [expr {$s > 0 ? "v" : "180"}]
         set x [expr {-$s}]
-        # pMOS: cross pair, reset of the latch node (two halves), reset of the inner node
-        mosb l${p}xp pfet_01v8 3 0.15 [expr {$x * 3.5}] 1.85 $o
-        mosb l${p}xq pfet_01v8 3 0.15 [expr {$x * 4.5}] 1.85 $o
-        mosb l${p}rst pfet_01v8 2 0.15 [expr {$x * 2.5}] 1.85 $o
-        mosb l${p}rsu pfet_01v8 2 0.15 [expr {$x * 1.5}] 1.85 $o
+        # pMOS: cross pair (lvt, three thirds), reset of the latch node (two halves), reset of
+        # the inner node
+        mosb l${p}xp pfet_01v8_lvt 2.67 0.35 [expr {$x * 3.6}] 1.85 $o
+        mosb l${p}xq pfet_01v8_lvt 2.67 0.35 [expr {$x * 4.8}] 1.85 $o
+        mosb l${p}xr pfet_01v8_lvt 2.67 0.35 [expr {$x * 6.0}] 1.85 $o
+        mosb l${p}rst pfet_01v8 3 0.15 [expr {$x * 2.5}] 1.85 $o
+        mosb l${p}rsu pfet_01v8 3 0.15 [expr {$x * 1.5}] 1.85 $o
         mosb l${p}rsts pfet_01v8 1.5 0.15 [expr {$x * 0.5}] 1.85 $o
-        foreach d {xp xq rst rsu rsts} { sd l$p$d 1 0.75 }
-        foreach d {xp xq rst rsu} { tie l$p$d 0 1.3 }
-        # the second half of the cross pMOS takes its gate from the first's contact
-        r metal1 [expr {[gx l${p}xp] - 0.115}] [expr {[gy l${p}xp] - 0.115}] [expr {[gx l${p}xq] + 0.115}] [expr {[gy l${p}xp] + 0.115}]
+        foreach d {xp xq xr rst rsu rsts} { sd l$p$d 1 0.75 }
+        foreach d {xp xq xr rst rsu} { tie l$p$d 0 1.3 }
+        # the outer thirds of the cross pMOS take their gate from the first's contact
+        set xa [gx l${p}xp]
+        set xb [gx l${p}xr]
+        r metal1 [expr {min($xa, $xb) - 0.115}] [expr {[gy l${p}xp] - 0.115}] [expr {max($xa, $xb) + 0.115}] [expr {[gy l${p}xp] + 0.115}]
         bus 1.3 [expr {$x * $::XS}] [expr {$x * 1.6}]
         foreach d {rst rsu rsts} { tieg l$p$d $g1 }
-        # nMOS, diffusion from 9.4: cross pair, input (lvt), tail half (drain inward), and
-        # the kick cancel device (gate on DP, source and drain on CKL) outside the cross pair
-        mosb l${p}xn nfet_01v8 8 0.15 [expr {$x * 3.5}] 9.4 $ov
+        # nMOS, diffusion from 9.4: cross pair, input (lvt, two halves), tail half (drain
+        # inward), and the kick cancel device (gate on DP, source and drain on CKL) outside the
+        # cross pair
+        mosb l${p}xn nfet_01v8_lvt 8 0.15 [expr {$x * 3.5}] 9.4 $ov
         mosb l${p}in nfet_01v8_lvt 8 0.15 [expr {$x * 1.5}] 9.4 $ov
-        mosb l${p}tl nfet_01v8 3 0.15 [expr {$x * 0.5}] 9.4 [expr {$s > 0 ? "180" : "v"}]
+        mosb l${p}io nfet_01v8_lvt 8 0.15 [expr {$x * 2.5}] 9.4 $ov
+        mosb l${p}tl nfet_01v8 8 0.15 [expr {$x * 0.5}] 9.4 [expr {$s > 0 ? "180" : "v"}]
         mosb l${p}k nfet_01v8 1 0.5 [expr {$x * 4.7}] 9.4 $ov
         tieg l${p}k $g3
         foreach k {0 1} { sd l${p}k $k 10.85 }
@@ -401,12 +409,15 @@ proc latch {} {
         gt l${p}xp [gy l${p}xn]
         via 1 [gx l${p}xp] [expr {$s > 0 ? $g4 : $g2}]
         tieg l${p}in $g3
+        tieg l${p}io $g3
         tieg l${p}tl $g5
         bus $g3 [expr {$x * 6.95}] [expr {$x * 1.3}]
         via 2 [expr {$x * 6.8}] $g3
         tie l${p}xn 1 17.9
         tie l${p}in 0 17.9
         tie l${p}in 1 18.5
+        tie l${p}io 0 17.9
+        tie l${p}io 1 18.5
         tie l${p}tl 0 18.5
         sd l${p}tl 1 20.05
         tie l${p}xn 0 19.1
