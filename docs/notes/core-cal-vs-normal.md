@@ -114,3 +114,104 @@ latch, and the two histories now disagree by up to 0.39 mV, so part of what rema
 memory of the other sign that the hysteresis note leaves open. The matched path is the fix
 proposed for the source-impedance part; R_CAL must be set again on 255a42b, at every corner,
 once that memory is mended. Only tt was run with it on 255a42b.
+
+## On the extracted core (commit 2dc00e6)
+
+With kt_core extracted, the calibration left 3.7-4.9 mV at tt and ff_hot (calibrate) and
+cal_vs_normal railed at every corner. Run again at tt on 2dc00e6, nominal, the bench railed at
+its first CAL-mode search (cal_ones_p0).
+
+Traced at tt on copies of 2dc00e6's netlists, each a plain search per mode (one settling cycle
+per trial, no history, mV):
+
+| variant | normal, code 0 | CAL - normal, 0 / +K / -K |
+|---|---|---|
+| as drawn, 1 kOhm sources | 4.021 | -3.760 / -4.307 / -3.272 |
+| as drawn, 1 Ohm sources | 0.237 | 0.010 / -0.010 / 0.381 |
+| core's clock couplings to INP and INN made equal, 1 kOhm | 0.053 | 0.010 / not run / not run |
+
+The cause is new and has its own note (docs/notes/core-input-clock-kick.md): the drawn input
+buses run beside clock buses, INN's beside the rising clocks and INP's beside the falling
+ones, so the FIA's window opens with about 4 fC more on INN than on INP. Through the 1 kOhm
+sources this reads as a trip point 4 mV positive in normal mode, while the old CAL mode joined
+the inputs through two gates and hardly saw it. The input pairs, the cores' extracted rail
+capacitances and the CAL path's own kickback account for under 0.1 mV of it.
+
+The matched CAL path takes the kick into CAL mode as well, so the calibration trims it out.
+Its R_CAL must then match the source's 1 kOhm for the difference of the inputs (the kick is a
+difference), against about 600 Ohm on the schematic. Traced with the matched path of the
+schematic note (R_CAL to VINN's pin, dummies D and E), tt, mV:
+
+| R_CAL | CAL - normal, 0 / +K / -K |
+|---|---|
+| 1,000 Ohm | 0.010 / 0.303 / -0.068 |
+| 800 Ohm | -0.615 / -0.615 / -0.791 |
+| 1,000 Ohm, clock couplings made equal | 0.010 / -0.010 / -0.303 |
+| 600 Ohm, clock couplings made equal | 0.010 / -0.010 / -0.010 |
+
+So on this layout the difference moves by about 3.1 mV per kOhm of R_CAL at code 0 and 4 mV
+at full trim. R_CAL moves +10% (ss_cold) and -10% (ff_hot) against the ideal 1 kOhm of the
+bench (inswitch_ron prints the CAL path), which is worth about 0.3 mV at those corners. Once
+the clock couplings are made equal in the layout, R_CAL falls back to about 600 Ohm and the
+sensitivity to about 0.8 mV per kOhm, as on the schematic.
+
+Earlier figures in this note give res_high_po_2p85 at L = 2.99 um as about 600 Ohm; run here
+at tt it is 484 Ohm, and res_high_po_1p41 at L = 3.0 um is 969 Ohm.
+
+## Attempts on the extracted core
+
+Each is a `signoff sim` of one bench at one corner on the commit named; calibrate ran the row's
+two seeds one after the other.
+
+1. **Matched CAL path as proposed above** (commit bc011d3): INP reaches VINN through TG B and
+   R_P, INN through TG C and R_N, R_CAL 970 Ohm at tt (res_high_po_1p41, L = 3.0 um, set from
+   the traced 1,000 and 800 Ohm), TG N switched, dummies D and E. cal_vs_normal tt 0.234 mV
+   (code 0: 0 / -0.012, +K: 0.141 / 0.152, -K: -0.234 / -0.223 after ones / zeros), over the
+   0.2 mV. calibrate tt, VINN 0.7 V: residual 0.008 and 0.114 mV (seeds 1 and 2, against 3.90
+   mV in the CI run), 238 and 215 cycles. Kept as the base of attempt 2. The signs at +K and -K
+   differ: the CAL mode's larger trip point at both ends is the common mode of the kick, which
+   in CAL mode flows through VINN's one 1 kOhm as well as R_CAL.
+2. **Common node held** (commit 0a5b51d): R_P and R_N meet at M, which a MOS capacitor C_M
+   (nfet_01v8_lvt 150/2, about 2.1 pF) holds and TG M (the input gates' size) joins to VINN in
+   CAL mode only, so the common mode of the kick sees about R_CAL, as in normal mode. TG M is
+   off in normal mode and C_M never loads VINN's pin there; a half-width dummy TG MD on VINP
+   balances TG M's junction, and D and E are dropped, since INP and INN now carry two gates
+   each. Traced first at tt: with a 1.8 pF MIM and L = 2.8 um, -0.146 / -0.303 / -0.147 mV at
+   0 / +K / -K; with the MOS capacitor and L = 3.0 um, 0.010 / -0.147 / -0.010 mV.
+   cal_vs_normal tt 0.129 mV (code 0: -0.082 / -0.094, +K: -0.106 / -0.094, -K: -0.129 /
+   -0.129), met. calibrate tt: residual 0.008 and 0.008 mV at VINN 0.7 V (215 and 238 cycles)
+   and 0.237 and 0.114 mV at VINN 1.1 V (238 cycles each), against 3.67-3.91 mV in the CI run.
+   The seeds draw other samples than on bc011d3, because kt_inswitch's devices are drawn
+   before kt_core's (best codes 8 and -20 against -27 and -12 at VINN 0.7 V). Kept.
+
+   At the other corners, on 0a5b51d: cal_vs_normal ff_hot 0.504 mV (code 0: -0.457 / -0.457,
+   +K: -0.504 / -0.504, -K: -0.445 / -0.445), missed. The CAL path there is 124 Ohm below the
+   normal one (inswitch_ron: 986 against 1,000 + 110 Ohm), and at about 3 mV per kOhm that is
+   the -0.4 mV found, the same at every code. At ss_cold the bench stopped at its first search
+   (plain_p0, normal mode, code 0: DECISION_UNPROVEN), before any CAL-mode search; a plain
+   search at code 0 traced on 2dc00e6's netlists with the old switch is unproven there as well
+   (trial 2), so this is the core's unproven code-0 search at ss_cold (docs/notes/core-extracted.md),
+   not the switch. R_CAL is 1,068 Ohm there, against 1,000 + 438, so about +0.2 mV is expected.
+
+The row stays missed at the resistor corners while the layout's clock coupling stays unequal:
+no choice of R_CAL holds tt, ss_cold and ff_hot within 0.2 mV when the figure moves by 3 mV
+per kOhm and R_CAL moves by 10% of 1 kOhm between them. Centring tt (R_CAL about 30 Ohm
+higher) would leave about -0.37 mV at ff_hot. The fix is equal clock neighbours for INP and
+INN in the layout (docs/notes/core-input-clock-kick.md), after which R_CAL is set again at
+tt.
+
+## Other rows with the matched CAL path
+
+- inswitch_ron now measures every gate alone: TG B and TG C from their node behind R_CAL, and
+  TG M, which carries both paths' current, apart; the CAL paths from VINN are printed beside
+  it (R_CAL and TG M included). On 0a5b51d: 162.8 Ohm tt, 438.6 Ohm ss_cold, 109.7 Ohm ff_hot
+  (TG M 162.7, 436.3 and 109.7 Ohm); CAL paths 1,457, 2,375 and 1,205 Ohm.
+- exit_transient at tt on bc011d3 stopped with "DEC read 0 when CAL_EN fell": its TRIM_INIT
+  of -4 was chosen for a CAL-mode trip point 1-3 mV below zero, and the CAL mode now carries
+  the kick's +4 mV like normal mode, so the shorted inputs decide 0 at that code and the run
+  can show nothing. A copy of the bench with TRIM_INIT -24 and a normal-mode input of -15 mV
+  read 0 failures of 7 exits at tt on both bc011d3 and 0a5b51d's switch, and at ss_cold and
+  ff_hot on 0a5b51d's switch.
+- The CAL-mode inputs now settle through about 1 kOhm each and C_M recharges through TG M and
+  VINN's 1 kOhm (a few ns) when CAL mode starts, inside kt_cal's four discarded comparisons.
+- R_CAL and C_M add their noise in CAL mode only, as the sources do in normal mode.
