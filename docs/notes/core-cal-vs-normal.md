@@ -193,12 +193,18 @@ two seeds one after the other.
    (trial 2), so this is the core's unproven code-0 search at ss_cold (docs/notes/core-extracted.md),
    not the switch. R_CAL is 1,068 Ohm there, against 1,000 + 438, so about +0.2 mV is expected.
 
-The row stays missed at the resistor corners while the layout's clock coupling stays unequal:
-no choice of R_CAL holds tt, ss_cold and ff_hot within 0.2 mV when the figure moves by 3 mV
-per kOhm and R_CAL moves by 10% of 1 kOhm between them. Centring tt (R_CAL about 30 Ohm
-higher) would leave about -0.37 mV at ff_hot. The fix is equal clock neighbours for INP and
-INN in the layout (docs/notes/core-input-clock-kick.md), after which R_CAL is set again at
-tt.
+The row stays missed at the resistor corners while the layout's clock coupling stays unequal.
+From inswitch_ron, R_CAL is 876 Ohm at ff_hot, 968 at tt, 1,064 at ss_cold and 1,143 at
+ss_hot, against the bench's ideal 1 kOhm at all four. At about 3 mV per kOhm no single R_CAL
+holds them within 0.2 mV: the best spread of 876-1,143 Ohm about 1 kOhm leaves about 0.4 mV at
+ff_hot and ss_hot, and the present value (968 Ohm at tt) is already close to that best.
+
+With the clock couplings to INP and INN made equal in a copy of 2dc00e6's extracted netlist
+(each clock's two couplings set to their mean), 0a5b51d's switch traced (plain searches, CAL -
+normal at 0 / +K / -K) 0.010 / -0.010 / -0.010 mV at tt and 0.010 / -0.010 / 0.029 mV at
+ff_hot, where R_CAL is 10% low. So the fix that is left is in the layout: equal clock
+neighbours for INP and INN (docs/notes/core-input-clock-kick.md). With it the present R_CAL
+holds, and the figure no longer depends on R_CAL's spread.
 
 ## Other rows with the matched CAL path
 

@@ -45,10 +45,17 @@ own kickback.
 ## Fix
 
 - In kt_inswitch, a CAL path with the sources' impedance (docs/notes/core-cal-vs-normal.md):
-  CAL mode then sees the same kick as normal mode and calibrates it out. This is in place. It
-  holds only as well as R_CAL's spread (+14/-15% at the resistor corners) against the ideal
-  1 kOhm of the source, about 0.45 mV of the 4 mV at the slow and fast corners.
-- In the layout, equal clock neighbours for INP and INN (the same clock on the outer side of
-  both input buses in each channel, or a static shield between the clocks and the input buses),
+  CAL mode then sees the same kick as normal mode and calibrates it out. This is in place
+  (commit 0a5b51d): the residual at tt fell from 3.67-3.91 mV to 0.008-0.237 mV. It holds only
+  as well as R_CAL follows the sources' 1 kOhm, which it does not across the resistor corners
+  (876-1,143 Ohm): cal_vs_normal read 0.129 mV at tt and 0.504 mV at ff_hot.
+- In the layout, equal clock neighbours for INP and INN (a static track such as VMID or VSSA
+  between the clock buses and the input buses in each channel, or an order of the buses in
+  which INP and INN have the same clocks beside them),
   so that the kick no longer differs between the inputs. This removes the offset in both modes
-  and the trim range it uses. It is not done: the layout is kt_core's.
+  and the trim range it uses. It is not done: the layout is kt_core's. Emulated on a copy of
+  the extracted netlist (each clock's two couplings set to their mean) with the matched CAL path
+  of commit 0a5b51d, CAL and normal mode agreed within 0.03 mV at 0 and +/-K at tt and ff_hot.
+- The kick also scales with the clock swing, so the part of it that calibration removes at one
+  supply comes back at another; this is a share of hold_drift that the layout fix removes too
+  (not measured here).
