@@ -6,8 +6,8 @@ S {}
 E {}
 T {Input switches. SHORT low passes VINP to INP and VINN to INN. SHORT high puts each of INP
 and INN on VINN through its own TG and R_CAL, which meet at M.} 40 -920 0 0 0.3 0.3 {}
-T {Inverter 3/6. SHORTB drives ~570 fF of TG gates (five switched TGs)
-in ~0.4 ns (mode signal, off the decision path).} 380 -460 0 0 0.2 0.2 {}
+T {Inverter 3/6. SHORTB drives ~570 fF of TG gates (five switched TGs),
+0.13-0.24 ns behind SHORT at tt and ss_cold (mode signal, off the decision path).} 380 -460 0 0 0.2 0.2 {}
 T {TG A, lvt 24/0.35 (6 fingers) and 48/0.35 (12 fingers). Worst R_on is
 431 Ohm at ss 1.62 V -40 C near 0.86 V, where the pfet carries the current,
 under the 500 Ohm limit. Wider adds input capacitance (~300 fF per pin now).
