@@ -134,7 +134,7 @@ The cause is new and has its own note (docs/notes/core-input-clock-kick.md): the
 buses run beside clock buses, INN's beside the rising clocks and INP's beside the falling
 ones, so the FIA's window opens with about 4 fC more on INN than on INP. Through the 1 kOhm
 sources this reads as a trip point 4 mV positive in normal mode, while the old CAL mode joined
-the inputs through two gates and hardly saw it. The input pairs, the cores' extracted rail
+the inputs through two gates and hardly saw it. The input pairs, the core's extracted rail
 capacitances and the CAL path's own kickback account for under 0.1 mV of it.
 
 The matched CAL path takes the kick into CAL mode as well, so the calibration trims it out.
@@ -150,10 +150,8 @@ schematic note (R_CAL to VINN's pin, dummies D and E), tt, mV:
 | 600 Ohm, clock couplings made equal | 0.010 / -0.010 / -0.010 |
 
 So on this layout the difference moves by about 3.1 mV per kOhm of R_CAL at code 0 and 4 mV
-at full trim. R_CAL moves +10% (ss_cold) and -10% (ff_hot) against the ideal 1 kOhm of the
-bench (inswitch_ron prints the CAL path), which is worth about 0.3 mV at those corners. Once
-the clock couplings are made equal in the layout, R_CAL falls back to about 600 Ohm and the
-sensitivity to about 0.8 mV per kOhm, as on the schematic.
+at full trim, and R_CAL's spread over the corners against the bench's ideal 1 kOhm counts
+(below). With the clock couplings made equal it matters far less.
 
 Earlier figures in this note give res_high_po_2p85 at L = 2.99 um as about 600 Ohm; run here
 at tt it is 484 Ohm, and res_high_po_1p41 at L = 3.0 um is 969 Ohm.
@@ -170,7 +168,7 @@ two seeds one after the other.
    0.2 mV. calibrate tt, VINN 0.7 V: residual 0.008 and 0.114 mV (seeds 1 and 2, against 3.90
    mV in the CI run), 238 and 215 cycles. Kept as the base of attempt 2. The signs at +K and -K
    differ: the CAL mode's larger trip point at both ends is the common mode of the kick, which
-   in CAL mode flows through VINN's one 1 kOhm as well as R_CAL.
+   in CAL mode flows through VINN's one 1 kOhm as well as R_CAL (attempt 2 bears this out).
 2. **Common node held** (commit 0a5b51d): R_P and R_N meet at M, which a MOS capacitor C_M
    (nfet_01v8_lvt 150/2, about 2.1 pF) holds and TG M (the input gates' size) joins to VINN in
    CAL mode only, so the common mode of the kick sees about R_CAL, as in normal mode. TG M is
@@ -191,7 +189,7 @@ two seeds one after the other.
    (plain_p0, normal mode, code 0: DECISION_UNPROVEN), before any CAL-mode search; a plain
    search at code 0 traced on 2dc00e6's netlists with the old switch is unproven there as well
    (trial 2), so this is the core's unproven code-0 search at ss_cold (docs/notes/core-extracted.md),
-   not the switch. R_CAL is 1,068 Ohm there, against 1,000 + 438, so about +0.2 mV is expected.
+   not the switch. ss_hot, run for completeness, stopped the same way (plain_p0, trial 2).
 
 The row stays missed at the resistor corners while the layout's clock coupling stays unequal.
 From inswitch_ron, R_CAL is 876 Ohm at ff_hot, 968 at tt, 1,064 at ss_cold and 1,143 at
@@ -220,4 +218,4 @@ holds, and the figure no longer depends on R_CAL's spread.
   ff_hot on 0a5b51d's switch.
 - The CAL-mode inputs now settle through about 1 kOhm each and C_M recharges through TG M and
   VINN's 1 kOhm (a few ns) when CAL mode starts, inside kt_cal's four discarded comparisons.
-- R_CAL and C_M add their noise in CAL mode only, as the sources do in normal mode.
+- R_CAL and TG M add their noise in CAL mode only, as the sources do in normal mode.
