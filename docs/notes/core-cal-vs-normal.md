@@ -159,7 +159,7 @@ at tt it is 484 Ohm, and res_high_po_1p41 at L = 3.0 um is 969 Ohm.
 ## Attempts on the extracted core
 
 Each is a `signoff sim` of one bench at one corner on the commit named; calibrate ran the row's
-two seeds one after the other.
+two seeds, at tt one after the other.
 
 1. **Matched CAL path as proposed above** (commit bc011d3): INP reaches VINN through TG B and
    R_P, INN through TG C and R_N, R_CAL 970 Ohm at tt (res_high_po_1p41, L = 3.0 um, set from
@@ -190,6 +190,8 @@ two seeds one after the other.
    search at code 0 traced on 2dc00e6's netlists with the old switch is unproven there as well
    (trial 2), so this is the core's unproven code-0 search at ss_cold (docs/notes/core-extracted.md),
    not the switch. ss_hot, run for completeness, stopped the same way (plain_p0, trial 2).
+   calibrate ff_hot, VINN 0.7 V (both seeds at once): residual 0.237 and 0.374 mV, each the
+   trip point of the best code, 215 and 238 cycles, against 4.91 mV in the CI run.
 
 The row stays missed at the resistor corners while the layout's clock coupling stays unequal.
 From inswitch_ron, R_CAL is 876 Ohm at ff_hot, 968 at tt, 1,064 at ss_cold and 1,143 at
