@@ -78,5 +78,5 @@ same benches before it (before: the CI run of 99248eb, or a run of 2dc00e6 where
 | vmid_startup ss_hot | 104.9 ns; two copies, 320 cycles | 104.9 ns; 320 + 100 copy-cycles |
 | calibrate tt VINN 0.7 V | (two seeds in the CI run: 664-710 cycles) | nominal: 646 cycles, residual 4.0207 mV |
 | cal_vs_normal tt | rails at cal_ones_p0 | rails at cal_ones_p0 |
-| calibrate tt VINN 0.7 V, after the input-coupling fix (layout-input-clock-coupling.md) | two cycles a search trial: residual 0.48 mV, 192 cycles to CAL_DONE, 393 in all | one cycle a trial: 0.0076 mV, 239 to CAL_DONE, 385 in all (the calibration's path differs with the seeded noise) |
+| calibrate tt VINN 0.7 V, after the input-coupling fix (core-input-clock-kick.md) | two cycles a search trial: residual 0.48 mV, 192 cycles to CAL_DONE, 393 in all | one cycle a trial: 0.0076 mV, 239 to CAL_DONE, 385 in all (the calibration's path differs with the seeded noise) |
 | noise tt VINN 0.7 V | 0.4707 mV rms, 51 cycles (CI run of 99248eb) | 0.4722 mV rms, 45 cycles (after the input-coupling fix) |

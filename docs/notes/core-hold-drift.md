@@ -38,7 +38,7 @@ benches of the commit that adds them).
 | | change | run | result |
 |---|---|---|---|
 | 0 | (the drawn core, commit 99248eb) | CI run of 99248eb, hold_drift tt, samples 1-4 | sample 3 (code -4) 2.49 mV at 125 C, 1.62 V, VINN 0.7 V; samples 1, 2 and 4 unproven at 125 C, 1.62 V, VINN 0.7 V |
-| 1 | the input buses' clock coupling made symmetric (layout-input-clock-coupling.md): the held code no longer cancels a 4 mV offset that comes from clock kick through the source resistance and so moves with temperature and supply | `signoff sim` hold_drift tt, samples 1-4, commit 87f7c7e | sample 2 (code -1) 1.24 mV, sample 3 (code 6) 1.88 mV at 125 C, 1.98 V, VINN 0.7 V, sample 4 (code -2) 0.95 mV; sample 1 unproven at 125 C, 1.62 V, VINN 0.7 V |
+| 1 | the input buses' clock coupling made symmetric (core-input-clock-kick.md): the held code no longer cancels a 4 mV offset that comes from clock kick through the source resistance and so moves with temperature and supply | `signoff sim` hold_drift tt, samples 1-4, commit 87f7c7e | sample 2 (code -1) 1.24 mV, sample 3 (code 6) 1.88 mV at 125 C, 1.98 V, VINN 0.7 V, sample 4 (code -2) 0.95 mV; sample 1 unproven at 125 C, 1.62 V, VINN 0.7 V |
 
 The trip points of this bench fall on steps of about 0.31 mV (0.0098, 0.30, 0.62, 0.95, 1.24,
 1.88 mV), far coarser than the search's 0.0195 mV: its last steps read one way whatever the

@@ -49,13 +49,26 @@ own kickback.
   (commit 0a5b51d): the residual at tt fell from 3.67-3.91 mV to 0.008-0.237 mV. It holds only
   as well as R_CAL follows the sources' 1 kOhm, which it does not across the resistor corners
   (876-1,143 Ohm): cal_vs_normal read 0.129 mV at tt and 0.504 mV at ff_hot.
-- In the layout, equal clock neighbours for INP and INN (a static track such as VMID or VSSA
-  between the clock buses and the input buses in each channel, or an order of the buses in
-  which INP and INN have the same clocks beside them),
-  so that the kick no longer differs between the inputs. This removes the offset in both modes
-  and the trim range it uses. It is not done: the layout is kt_core's. Emulated on a copy of
-  the extracted netlist (each clock's two couplings set to their mean) with the matched CAL path
-  of commit 0a5b51d, CAL and normal mode agreed within 0.03 mV at 0 and +/-K at tt and ff_hot.
+- In the layout, equal clock neighbours for INP and INN (commit d9bc887, layout/kt_core.tcl,
+  preamplifier): the two input buses of channel d trade tracks, so that INP lies beside CK and
+  INN beside CKEB, and each input has one clock of each complementary pair beside it over the
+  same length (INP: CKB in channel b, CK in channel d; INN: CKE and CKEB); CK's bus on d4 starts
+  at x = -4.0 to match CKB's length beside INP, and the two FT replica devices move from x =
+  +-2.8 to +-2.9 so that FT's gate strap on the INN side clears INP's pad (met1.2 in Magic and
+  KLayout otherwise). Extracted after it (fF):
+
+  | clock | to INP | to INN |
+  |---|---|---|
+  | CK | 0.75 | 0.25 |
+  | CKB | 0.66 | 0.03 |
+  | CKE | 0.35 | 0.70 |
+  | CKEB | 0.35 | 0.71 |
+
+  The difference left per pair of edges is about 0.14 fF. With the old input switch: trim_range
+  tt nominal pre-trim offset 0.0076 mV (4.0207 before), calibrate tt VINN 0.7 V nominal residual
+  0.48 mV (4.02 before: the calibration had stopped at code 0, the code-0 trip point itself),
+  hold_drift 0.95-1.88 mV on three samples (core-hold-drift.md), and `signoff run
+  signoff/keatrip_core.toml` passes (DRC, LVS, extraction, the core's rows, the layout fault).
+  The runs with both fixes are in core-cal-vs-normal.md and the README.
 - The kick also scales with the clock swing, so the part of it that calibration removes at one
-  supply comes back at another; this is a share of hold_drift that the layout fix removes too
-  (not measured here).
+  supply comes back at another; this is a share of hold_drift that the layout fix removes.
