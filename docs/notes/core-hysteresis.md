@@ -107,7 +107,10 @@ Mended bench, ss_hot unless stated (mV):
 - Widening the coarse element's off gate removes the plate's lag, but then BC's own junctions
   follow X during the decision and load it: at ss_cold (pMOS alone widened) the band at full
   trim moved from 16.83-18.08 to 15.55-16.80 mV at +K, about 7% less range, where trim_range was
-  short at ab8f667. It is not proposed.
+  short at ab8f667. It was not proposed then; on the extracted core the pMOS alone is now
+  1/0.15 (regular Vt); with it and the faster latch of the same commits the code-0 memory at
+  tt went from 0.266 to 0 mV (hysteresis, tt, nominal), at the range cost recorded in
+  core-extracted.md.
 - The BC precharge: two series pMOS 1/0.15 from VDDA to BC, gates CKL and EN_C, so BC is pulled
   to VDDA while CKL is low and only with the coarse element off (it never fights MN_GND). BC then
   starts every evaluation at VDDA like X, and during the evaluation the minimum gate still hides

@@ -19,7 +19,7 @@ never floats. The schematic is written by xschem/kt_trim_array.py.
 | CCOARSE | 3.1 x 3.1 | coarse element at most 61.0 units at ss_cold |
 | MC_C0, MC_C1 | 2.52 / 1.26, nf = 6 | MOS share of the coarse element, about 30 units |
 | MN_GND | 8 / 0.15, nf = 4 | 97 Ohm at ss_cold, R C 5 ps |
-| MN_SH, MP_SH (lvt) | 0.42 / 0.15, 0.42 / 0.35 | off short, conducts at mid-rail |
+| MN_SH (lvt), MP_SH | 0.42 / 0.15, 1 / 0.15 | off short, conducts at mid-rail; the pMOS brings BC back up with X within the reset (core-extracted.md) |
 
 ## Measured
 
