@@ -14,7 +14,8 @@ def body():
     run.fixture()
     run.start()
     # Each code after the first of a pair is searched within 3.9 mV of its neighbour (a step of
-    # 0.8 mV is the limit), the coarse boundary within 7.8 mV (its fold), the first code of a pair
+    # 0.8 mV is the limit), the coarse boundary within 15.6 mV (its fold: more than 7.3 mV at
+    # ff_hot VINN 0.7 V railed a 7.8 mV bracket), the first code of a pair
     # within 62.5 mV of code 0's trip point, and code 0 within 31 mV of zero.
     run.set_code(0)
     run.search("trip_p0", span=narrow(3))
@@ -27,7 +28,7 @@ def body():
             if m in (1, F, F + 2, 2 * F + 1):
                 run.search(name, center="%s / 1000" % prev, span=narrow(6))
             elif m == F + 1:
-                run.search(name, center="%s / 1000" % prev, span=narrow(5))
+                run.search(name, center="%s / 1000" % prev, span=narrow(4))
             else:
                 run.search(name, center="trip_p0 / 1000 + %d * %g" % (sign, narrow(2)), span=narrow(2))
             prev = name

@@ -52,7 +52,7 @@ a netlist of our own. So the cut is in the cycles:
   (SEARCH_RAILED). Code 0 is searched within 31 mV of zero, full trim within 0-125 mV on its
   own side (trim_range, decision, the plain searches of hysteresis and cal_vs_normal), the
   second code of each trim_step pair within 3.9 mV of the first and the coarse boundary within
-  7.8 mV, and calibrate's two codes around the sign change and its residual within 31 mV.
+  15.6 mV (7.8 mV railed at ff_hot VINN 0.7 V, where the fold is larger), and calibrate's two codes around the sign change and its residual within 31 mV.
 - The proof of decision after a search with a history (hysteresis: ten decisions before each
   trial; cal_vs_normal: four) no longer repeats the history before each of its four trials: the
   trials alternate in consecutive cycles as after every other search, each overturning the
