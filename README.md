@@ -13,9 +13,12 @@ The core is the second version of the plan: a tail-switched reservoir pre-centre
 threshold, the FIA frozen once the latch fires, and VMID from a replica of the latch input.
 The core (FIA, latch and both trim arrays) is drawn in Magic by one Tcl script
 (`layout/kt_core.tcl`, picture in `docs/layout.png`), passes DRC in Magic and KLayout and
-netgen LVS, and every bench simulates it extracted. On the extracted core the FIA's gain when
-the latch fires is about half the schematic's, and at the slow corners many trip points are
-no longer proven decisions; the rows still open are listed below and in `signoff/pending`.
+netgen LVS, and every bench simulates it extracted. The drawn wiring first left the slow
+corners' decisions unproven and put a 4 mV offset on the inputs that the calibration could not
+see; a faster latch, the coarse trim element's off-state gate widened, the input buses' clock
+coupling made equal and a CAL path matched to the sources' impedance bring the calibration
+residual under 0.24 mV at every corner. The rows still open are listed below and in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -38,75 +41,76 @@ it), netlisted by the Makefile; kt_cal is `rtl/kt_cal.sv`.
 
 ## Results
 
-All figures are from one run of `signoff run signoff/keatrip.toml` on commit 4ef8eb4, 25 Dec
-2026, with the core extracted from its drawing (C only) and the other blocks from their
-schematics; 56 minutes on 8 cores. Corners: tt 1.80 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V
-125 C, ff_hot 1.98 V 125 C. The mismatch rows run 20 fixed seeds (trim range) or 2 (calibration)
-at every corner. Every trip-point search ends with four trials 1 mV either side of the found
-point; where one reads the wrong way the point is not a proven decision and the run stops
-without a figure ("unproven"). The verdict of that run was SIGNOFF FAIL because its pending
-list still described the schematic; every row it failed now stands in `signoff/pending`.
+All figures are from the CI run of commit da9649c (`.ci/run` on a clean clone with an empty
+HOME, 25 Dec 2026): `make test` took 2,618 s on 8 cores, with the core extracted from its
+drawing (C only) and the other blocks from their schematics. Corners: tt 1.80 V 27 C, ss_cold
+1.62 V -40 C, ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C. The mismatch rows run 20 fixed seeds
+(trim range) or 2 (calibration) at every corner. Every trip-point search ends with four trials
+1 mV either side of the found point; where one reads the wrong way the point is not a proven
+decision and the run stops without a figure ("unproven"). That run's verdict was SIGNOFF FAIL,
+because decision_time and fia_cm_at_ckl missed at ss_hot and were not yet in its pending list;
+they are now, and trim_spread, which it met, is out of it.
 
 | specification row | limit | worst (where) | other figures | bench | state |
 |---|---|---|---|---|---|
-| trim range up | >= 20 mV | unproven in 32 of 80 runs (all ss_hot); 47 of 80 in the CI run | proven: ss_cold 27.59-34.20, ff_hot 39.28-43.99 | trim_range | pending |
-| trim range down | >= 20 mV | unproven in the same runs | proven: ss_cold 27.82-33.20, ff_hot 42.19-46.26 | trim_range | pending |
-| trim covers offset | >= 0 mV | unproven in the same runs | met in every proven run | trim_range | pending |
-| trim step | <= 0.8 mV | unproven at ss_cold, ss_hot, ff_hot | 0.50 tt 0.7 V, 0.49 tt 1.1 V | trim_step | pending |
-| decision time | <= 2.0 ns | 2.54 ns (ss_hot 0.9 V) | 2.35-2.50 ss_cold; 2.04 tt 1.1 V; 1.42-1.48 ff_hot | decision | pending |
-| input-referred noise | <= 1.2 mV rms | unproven at ss_hot and ss_cold 1.1 V | 0.32-0.77 where measured | noise | pending |
-| residual offset, transistors | <= 1.5 mV | 4.91 mV (ff_hot 0.7 V) | 3.67-3.91 tt; 7 of 16 runs unproven | calibrate | pending |
-| CAL_DONE cycles, transistors | <= 1024 | 491 (tt 0.7 V) | 353-491; 7 of 16 runs unproven | calibrate | pending |
-| supply current | <= 150 uA | 186.7 uA (tt) | 142.2 on the schematic | supply | pending |
+| trim range up | >= 20 mV | 9 of 80 runs unproven at full trim | proven: 23.74 (tt) to 41.34 mV; ss_cold 24.18 least | trim_range | pending |
+| trim range down | >= 20 mV | the same 9 runs unproven | proven: 23.35 (ss_cold) to 42.32 mV | trim_range | pending |
+| trim covers offset | >= 0 mV | the same 9 runs unproven | 13.84 mV least where proven | trim_range | pending |
+| trim step | <= 0.8 mV | 0.984 mV (ss_hot 0.7 V, ff_hot 1.1 V) | 0.30-0.48 elsewhere; tt 0.7 V unproven, ff_hot 0.7 V railed (bracket widened since) | trim_step | pending |
+| decision time | <= 2.0 ns | 2.107 ns (ss_hot 0.7 V) | 2.001-2.048 ss_hot, 1.83-1.97 ss_cold, 1.49-1.51 tt, 1.32-1.36 ff_hot | decision | pending |
+| input-referred noise | <= 1.2 mV rms | 0.723 mV (ff_hot 0.7 V) | 0.31-0.54 elsewhere | noise | met |
+| residual offset, transistors | <= 1.5 mV | 0.237 mV (tt 0.7 V, ss_hot 1.1 V) | 0.008-0.221 | calibrate | met |
+| CAL_DONE cycles, transistors | <= 1024 | 262 | 216-262 | calibrate | met |
+| supply current | <= 150 uA | 211.8 uA (tt) | 186.7 on the drawn core before the faster latch; 142.2 on the schematic | supply | pending |
 | Verilator bench | 0 failures | 0 | F = 63 and F = 61 builds | logic_bench | met |
 | model rows, Icarus reset test, logic flow | | not built | | | pending |
-| project: input gate R_on (R2) | <= 500 Ohm | 438.6 Ohm (ss_cold) | 109.8 ff_hot | inswitch_ron | met |
-| project: hysteresis (R2) | <= 0.1 mV | 0.25 mV (tt) | 0.11 ff_hot; unproven at ss_cold, ss_hot | hysteresis | pending |
-| project: CAL against normal mode (R12) | <= 0.2 mV | railed at every corner | | cal_vs_normal | pending |
-| project: trim polarity | >= 1 mV | unproven at ss_cold, ss_hot | 3.05 tt, 4.20 ff_hot | trim_polarity | pending |
-| project: DP/DN common mode at CKL (V3, W4) | <= 50 mV | 46.6 mV (ss_hot) | 25.9-41.6 elsewhere | operating_points | met |
-| project: trim-law spread S (V1, V2, W5) | <= 2.45 | unproven at ss_cold 0.7 V | 3.08 on the schematic | trim_spread | pending |
-| project: offset held after calibration (C1) | <= 1.5 mV | 2.49 mV (sample 3) | samples 1, 2, 4 unproven at 125 C 1.62 V | hold_drift | pending |
-| project: VMID start-up | <= 30 ns | 104.9 ns (ss_hot) | 49.9-104.9 | vmid_startup | pending |
+| project: input gate R_on (R2) | <= 500 Ohm | 438.6 Ohm (ss_cold) | 109.7 ff_hot; every gate alone | inswitch_ron | met |
+| project: hysteresis (R2) | <= 0.1 mV | 0.406 mV (ss_hot, -K) | 0.1875 tt, 0.125 ss_cold; 0-0.05 at code 0 | hysteresis | pending |
+| project: CAL against normal mode (R12) | <= 0.2 mV | 0.270 mV (ff_hot, +K) | 0.234 tt, 0.106 ss_cold, 0.059 ss_hot | cal_vs_normal | pending |
+| project: trim polarity | >= 1 mV | 2.30 mV (ss_cold) | 2.35 tt, 3.39 ss_hot, 3.34 ff_hot | trim_polarity | met |
+| project: DP/DN common mode at CKL (V3, W4) | <= 50 mV | 63.4 mV (ss_hot 0.7 V) | 29.6-41.3 elsewhere | operating_points | pending |
+| project: trim-law spread S (V1, V2, W5) | <= 2.45 | 2.41 | slopes 31.0 (ss_cold 1.1 V) to 74.5 (ss_hot 0.7 V) mV per unit load | trim_spread | met |
+| project: offset held after calibration (C1) | <= 1.5 mV | 4.99 mV (sample 4, code -16) | 1.24-2.98 on samples 1-3 | hold_drift | pending |
+| project: VMID start-up | <= 30 ns | 109.9 ns (ss_hot) | 49.9-94.9 | vmid_startup | pending |
 | project: leaving CAL mode (R5) | 0 failures | 0 | seven exit points, four corners | exit_transient | met |
 
-Planted faults: the shifted accept bounds were caught by logic_bench; the crossed enable buses
-(trim_swap) can catch nothing while trim_polarity is unproven at ss_cold and ss_hot, and stand
-in the pending list.
+Planted faults: the shifted accept bounds are caught by logic_bench, the crossed enable buses
+(trim_swap) by trim_polarity, and seven trim units left off their X rail by the drawn core's LVS.
 
-The drawn core (`signoff run signoff/keatrip_core.toml`, commit fb4b375, run by the layout
-work): 54.2 x 52.35 um (2,837 um2, over the architecture's 2,500 um2 target, a stretch row),
-zero DRC errors in Magic and KLayout, netgen LVS match (432 devices), C-only extraction with
-49 fF of wiring on each of LP and LN and 24 fF on each of DP and DN; offset of the extracted
-core at code 0 without mismatch 0.56 / 1.06 / 1.69 / 0.44 mV (tt / ss_cold / ss_hot / ff_hot,
-row at most 2.0 mV); the planted layout fault (seven trim units left off their X rail) is
-caught by LVS. Picture: `docs/layout.png`.
+The drawn core (`signoff run signoff/keatrip_core.toml` in the same CI run): 54.2 x 52.35 um
+(2,837 um2, over the architecture's 2,500 um2 target, a stretch row), zero DRC errors in Magic
+and KLayout, netgen LVS match, C-only extraction with 559.6 fF of wiring (about 51 fF on each of
+LP and LN, 24 fF on each of DP and DN); offset of the extracted core at code 0 without mismatch
+0.19-0.31 mV over the corners (row at most 2.0 mV). Picture: `docs/layout.png`.
 
-On the schematic with the drawn wiring's targets, the latch's reset and kick-cancel fix made
-the trim range at ss_cold 21.53 mV worst of 20 samples and the decision 1.65-1.77 ns there
-(docs/notes/core-latch-reset-memory.md); the extracted core's heavier DP/DN halves the FIA's
-gain when CKL fires, which is what the pending rows come back to (docs/notes/core-extracted.md).
+What changed on the drawn core (docs/notes/core-extracted.md, core-input-clock-kick.md,
+core-cal-vs-normal.md): the slow corners' unproven searches came from the coarse element's off
+plate lagging its latch node and from a latch that regenerated only at mid-rail (lvt cross pair,
+16 um input pair and tail, 6 um reset, off-state pMOS 1/0.15 now); the 4 mV offset at every
+corner, which CAL mode did not see, came from clock buses lying beside one input each (the
+input tracks are now traded so that each input has one clock of each complementary pair beside
+it); and the CAL path now reaches VINN through its own R_CAL, so that CAL mode sees the
+sources' impedance.
 
-Cost of the benches (R13): the sign-off run above took 56 minutes on 8 cores at 0.55-1.4 s per
-simulated cycle on the extracted core (0.35-0.75 on the schematic). Searches then moved to one
-cycle per trial for trim_range, trim_step, trim_polarity, trim_spread and hold_drift
-(docs/notes/bench-one-cycle-trials.md), and `make test` runs the drawn core's checks beside the
-models sign-off. `.ci/run` on a clean clone of commit 99248eb with an empty HOME passed (exit 0:
-SIGNOFF OPEN for keatrip, SIGNOFF PASS for keatrip_core) but `make test` took 3,153 s, over the
-50 minutes CI is given; the one-cycle read is also stricter at the slow corners (47 of 80
-trim_range runs unproven against 32), see docs/notes/bench-one-cycle-trials.md.
+Cost of the benches (R13): the CI run above took 2,618 s for `make test`, the models sign-off
+2,559 s of it, at 0.4-1.8 s per simulated cycle on the extracted core (each run's start-up included). Searches whose trip point
+lies near a known one take narrower brackets at the same 0.0153 mV resolution, proofs after a
+history no longer repeat it, the two VMID ramps run apart, calibrate reads its searches one
+cycle a trial, warm-up is four cycles, and the project's tests and the drawn core's checks run
+beside the models sign-off (docs/notes/bench-one-cycle-trials.md).
 
-| bench | runs | simulated cycles per run (before -> after one-cycle trials) |
+| bench | runs | simulated cycles per run |
 |---|---|---|
-| trim_range | 80 | 123 -> 66 |
-| trim_step | 8 | 579 -> 294 |
-| decision | 12 | 93 |
-| calibrate | 16 | 353-491 (up to 1,100) |
-| hysteresis | 4 | 992 |
-| cal_vs_normal | 4 | 1,076 |
-| trim_spread | 1 (four corners) | 779 before |
-| hold_drift | 4 | 443 before |
-| vmid_startup | 4 | 320 |
+| trim_range | 80 | 55 |
+| trim_step | 8 | 221 |
+| decision | 12 | 81 |
+| noise | 12 | 41 (and two .noise runs) |
+| calibrate | 16 | 354-400 (216-262 of them to CAL_DONE) |
+| hysteresis | 4 | 734 |
+| cal_vs_normal | 4 | 866 |
+| trim_spread | 1 (four corners) | 414 |
+| hold_drift | 4 | 241 |
+| vmid_startup | 4 | 320 + 100 (two runs, one copy each) |
 
 ## Tools this project needs
 
@@ -120,7 +124,7 @@ trim_range runs unproven against 32), see docs/notes/bench-one-cycle-trials.md.
 ## Two commands
 
     make demo     # one calibration and trip at tt: start code, accepted code, cycles, residual
-    make test     # the project's own checks, then the whole sign-off (what CI runs)
+    make test     # the project's own checks and the whole sign-off, side by side (what CI runs)
 
 `make sim BENCH=decision CORNER=ss_cold` runs one bench at one corner while designing.
 
