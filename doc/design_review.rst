@@ -4,8 +4,8 @@ Design review
 Each finding of the design review of the plan (R1-R15), of its second reading (C1-C2) and of
 the two reviews of the core's second version (V1-V5, W1-W5) is listed with its failing case,
 its severity, the fix taken into the plan or the reason for none, and the test or run that
-covers it. Figures are from the sign-off run of commit 4ef8eb4 with the core extracted from
-its drawing, unless a row names another run (8bace27 is the last sign-off on the schematic).
+covers it. Figures are from the CI run of commit da9649c with the core extracted from its
+drawing, unless a row names another run (8bace27 is the last sign-off on the schematic).
 Severity is high where the case breaks a row of the specification, medium where it breaks a
 project row or a budget, low where it only costs time or margin.
 
@@ -24,13 +24,13 @@ project row or a budget, low where it only costs time or margin.
      - high
      - Seeded noise source between the switches and the core, in the bench top kt_comparator_inj
      - calibrate bench (window_share, how each search ended); tests/test_inj_top.py
-     - answered: windows counting 1..21 were 25-64% of windows in the 16 transistor calibrations; 12 ended by a count of 9..13, 4 at the second reversal
+     - answered: every one of the 16 transistor calibrations reached CAL_DONE (216-262 cycles) with a residual of 0.008-0.237 mV
    * - R2
      - Input gates off at ss_cold; kickback leaves a memory of the last decision
      - high
      - lvt gates in kt_inswitch; settling discard in kt_cal
      - rows inswitch_ron and input_hysteresis
-     - R_on met (438.6 Ohm worst, ss_cold); hysteresis bench mended (settled steps, codes 0 and full trim; core-hysteresis.md): 0.25 mV tt, 0.11 ff_hot, unproven at ss_cold and ss_hot: pending
+     - R_on met (438.6 Ohm worst, ss_cold, each gate alone); hysteresis 0.406 mV ss_hot, 0.1875 tt, 0.125 ss_cold at full trim, 0-0.05 mV at code 0 (core-hysteresis.md): pending
    * - R3
      - VINN 0.7 and 1.1 V never simulated
      - high
@@ -42,7 +42,7 @@ project row or a budget, low where it only costs time or margin.
      - high
      - Hold-and-drift bench (C1)
      - hold_drift (project row, four samples at tt)
-     - missed: 2.49 mV (sample 3), three samples unproven at 125 C 1.62 V; 0.65-7.00 mV on the schematic (core-hold-drift.md): pending
+     - missed: 1.24-4.99 mV over the four samples, growing with the held code (core-hold-drift.md): pending
    * - R5
      - False trip on leaving CAL mode; an aborted search judges normal comparisons
      - high
@@ -60,19 +60,19 @@ project row or a budget, low where it only costs time or margin.
      - high
      - trim_law bench first; K = 127 with a unit near 1 fF (trim budget)
      - trim_law (twelve points), trim_range, trim_step
-     - schematic after the latch fix: range 21.53 mV worst at ss_cold; extracted: step 0.49-0.50 mV at tt, unproven searches at the slow corners: pending (core-extracted.md)
+     - extracted: range 23.35 mV worst where proven, 9 of 80 runs unproven at full trim; step 0.984 mV at ss_hot 0.7 V and ff_hot 1.1 V: pending (core-extracted.md)
    * - R8
      - Coarse boundary gaps at ss_cold extracted
      - high
      - Coarse element no larger than F units at ss_cold; a gap counts in trim_step
      - trim_step (boundary steps and folds)
-     - no gap where measured: both boundary steps fold back (3.8-3.9 mV at tt extracted); unproven at ss_cold extracted: pending with trim_step
+     - no gap where measured: both boundary steps fold back (5.2-5.6 mV at ff_hot 1.1 V extracted); pending with trim_step
    * - R9
      - Decision budget at ss_cold
      - high
      - Sized at ss_cold first; lvt latch inputs; the FIA frozen once CKL fires
      - decision_time at every corner and VINN
-     - schematic after the latch fix 1.65-1.77 ns at ss_cold; extracted 2.35-2.54 ns at ss_cold and ss_hot 0.9 V, 1.42-2.04 ns elsewhere: pending (core-extracted.md, three attempts)
+     - extracted: 1.83-1.97 ns at ss_cold after the faster latch, 2.001-2.107 ns at ss_hot, 1.32-1.51 ns elsewhere: pending (core-extracted.md, eight attempts)
    * - R10
      - Trim switch R C rule caps x; regular-Vt gates dead at mid-rail
      - medium
@@ -84,25 +84,25 @@ project row or a budget, low where it only costs time or margin.
      - medium
      - Model rows with the 1.3 guard
      - model bench (not built); transistor calibration prints its cycles
-     - open: listed as not built; transistor runs took 192-261 cycles
+     - open: listed as not built; transistor runs took 216-262 cycles
    * - R12
      - CAL-mode and normal-mode trip points differ at the same code
      - medium
      - Matched CAL path, measured
      - row cal_vs_normal
-     - traced (core-cal-vs-normal.md): the mode-dependent source impedance; a matched CAL path gave 0.02-0.14 mV on a copy; extracted runs rail: pending
+     - matched CAL path in kt_inswitch and the input buses' clock coupling made equal (core-cal-vs-normal.md, core-input-clock-kick.md): 0.270 mV ff_hot, 0.234 tt, 0.106 ss_cold, 0.059 ss_hot: pending
    * - R13
      - Simulation cost
      - low
      - Trip points searched inside one transient; cost printed per bench
      - CI time and the bench table in the README
-     - extracted: 56 minutes on 8 cores, then one cycle per search trial (bench-one-cycle-trials.md); CI time in the README
+     - answered: `make test` 2,618 s on 8 cores in the CI run of da9649c (bench-one-cycle-trials.md); cost table in the README
    * - R14
      - Latch noise referred through the FIA's static gain
      - medium
      - Latch noise referred through the gain at CKL, measured in a transient
      - noise bench (gain_at_trigger)
-     - answered: gain at CKL 1.8 to 3.3 over the twelve points; noise 0.43-0.82 mV rms except ff_hot (1.26-1.40 mV, pending)
+     - answered: noise 0.31-0.72 mV rms over the twelve points on the extracted core
    * - R15
      - A start eight codes from a coarse-on best code lands across the fold
      - low
@@ -120,7 +120,7 @@ project row or a budget, low where it only costs time or margin.
      - high
      - Pre-trim sigma target 3.0 mV, then 2.0 mV in the trim budget
      - pretrim_offset_sigma at every corner; model rows (not built)
-     - open: pretrim_offset_sigma 3.59-3.74 mV over the corners against the 2.0 mV target (pending sigma_budget)
+     - open: pre-trim sigma 4.11-4.54 mV over the corners on the extracted core (17-18 proven samples each) against the 2.0 mV target (pending sigma_budget)
    * - V1
      - VMID at VDDA/2 moves the latch's own trim law 2.6 times between corners
      - high
@@ -132,19 +132,19 @@ project row or a budget, low where it only costs time or margin.
      - high
      - CKL from an FIA replica (kt_fire)
      - trim_law (gain_at_ckl, spread); core-ckl-replica-attempts.md
-     - open: kt_fire not built after five detector attempts; trim_spread row: S = 3.08 on the schematic, unproven extracted (pending kt_fire, trim_spread)
+     - kt_fire not built after five detector attempts (pending kt_fire); trim_spread row met on the extracted core: S = 2.41 (slopes 31.0-74.5 mV per unit load)
    * - V3
      - Re-centring the plates takes charge from DP/DN and drops their common mode below the latch threshold
      - high
      - Bodies on the rails; plates pre-centred on INN; VMID from a low-impedance replica
      - decision_time at every corner; fia_cm_at_ckl (operating_points)
-     - common mode at CKL within 46.6 mV of VMID at every corner and VINN (met, extracted); kick-cancel devices on DP/DN (core-latch-reset-memory.md)
+     - common mode at CKL 63.4 mV from VMID at ss_hot 0.7 V since the latch's input pair doubled, 29.6-41.3 mV elsewhere: pending; kick-cancel devices on DP/DN (core-latch-reset-memory.md)
    * - V4
      - A spread of 2.0 does not close the trim budget at K = 63
      - high
      - K = 127, TRIM[7:0], unit near 1 fF
      - trim_range, trim_step, supply_current
-     - answered by K = 127; range missed at ss_cold (pending)
+     - answered by K = 127; range met where proven (23.35 mV least), supply missed (211.8 uA): pending
    * - V5
      - Sigma 3.0 mV needs five times the input area; the lvt pMOS matches worse
      - medium
@@ -180,4 +180,4 @@ project row or a budget, low where it only costs time or margin.
      - high
      - Relations restated; rows give way in a fixed order
      - trim budget table; rows of the specification
-     - open: S = 3.11, sigma 3.7 mV; range (ss_cold) and first step (ss_hot 0.7 V) miss, supply met (142.2 uA)
+     - open: S = 2.41 (met), sigma 4.1-4.5 mV; step 0.984 mV and supply 211.8 uA miss
