@@ -29,3 +29,14 @@ Not made yet; the row fia_cm_at_ckl holds it.
 
 Run: operating_points at tt, ss_cold, ss_hot and ff_hot, nominal (circuit of commit ab8f667,
 benches of the commit that adds them).
+
+## On the faster latch (CI run of da9649c)
+
+fia_cm_at_ckl read 63.4 mV at ss_hot VINN 0.7 V (46.6 and 37.96 mV at 0.9 and 1.1 V; 29.6 mV
+tt, 41.3 ss_cold, 38.8 ff_hot, all at 0.7 V), against 46.6 mV worst in the CI run of 99248eb.
+Between the two runs the latch's input pair, whose gates are DP and DN, grew from 8 to 16 um
+and its tail from 6 to 16 um (core-extracted.md), the input switch gained its matched CAL path
+and the input buses traded tracks. The first is the one that loads DP/DN and couples CKL's edge
+into them; it was not separated from the others by a run. No attempt at the row has been made
+on this circuit; VMID's second bias branch (core-vmid-startup.md, attempt 3) had already moved
+the same figure to 58.0 mV at ss_hot on the old latch.
