@@ -44,7 +44,7 @@ cycle are set by the edges and the truncation error (a largest step of 200 or 50
 of 100 ps gave 1,319 and 1,294 time points against 1,411, no faster), the KLU solver and
 `bypass` gained under 10%, the benches' code driver (128 behavioural sources) nothing, and
 dropping the 469 extracted capacitors under 0.05 fF about 10%, which would mean signing off on
-a netlist of our own. So the cut is in the cycles:
+a netlist other than Magic's. So the cut is in the cycles:
 
 - A search whose trip point is known to lie near another takes a bracket of 250 mV / 2^n and n
   steps fewer (Run.search, narrow(), bits_for() in benches/lib/keabench.py), so every search
@@ -80,3 +80,8 @@ same benches before it (before: the CI run of 99248eb, or a run of 2dc00e6 where
 | cal_vs_normal tt | rails at cal_ones_p0 | rails at cal_ones_p0 |
 | calibrate tt VINN 0.7 V, after the input-coupling fix (core-input-clock-kick.md) | two cycles a search trial: residual 0.48 mV, 192 cycles to CAL_DONE, 393 in all | one cycle a trial: 0.0076 mV, 239 to CAL_DONE, 385 in all (the calibration's path differs with the seeded noise) |
 | noise tt VINN 0.7 V | 0.4707 mV rms, 51 cycles (CI run of 99248eb) | 0.4722 mV rms, 45 cycles (after the input-coupling fix) |
+
+The CI run of commit da9649c (clean clone, empty HOME, the merged circuit with the faster
+latch, the matched CAL path and the input-coupling fix) took 2,618 s for `make test`, 2,559 s
+of it the models sign-off, with most slow-corner runs now proven and so longer: under the 50
+minutes by about six. trim_range's 80 runs took 11 minutes, calibrate's 16 about 16.
