@@ -37,6 +37,25 @@ tt, 41.3 ss_cold, 38.8 ff_hot, all at 0.7 V), against 46.6 mV worst in the CI ru
 Between the two runs the latch's input pair, whose gates are DP and DN, grew from 8 to 16 um
 and its tail from 6 to 16 um (core-extracted.md), the input switch gained its matched CAL path
 and the input buses traded tracks. The first is the one that loads DP/DN and couples CKL's edge
-into them; it was not separated from the others by a run. No attempt at the row has been made
-on this circuit; VMID's second bias branch (core-vmid-startup.md, attempt 3) had already moved
+into them; it was not separated from the others by a run. VMID's second bias branch (core-vmid-startup.md, attempt 3) had already moved
 the same figure to 58.0 mV at ss_hot on the old latch.
+
+Attempts, each on a copy of the CI run's own operating_points deck at ss_hot (the extracted
+netlist of da9649c, edited by hand where named), DP/DN common mode less VMID at CKL's 10% point,
+VINN 0.7 / 0.9 / 1.1 V in mV:
+
+| | change in the copy | 0.7 V | 0.9 V | 1.1 V |
+|---|---|---|---|---|
+| | as extracted (16 um input pair, kick-cancel devices 1/0.5) | 63.4 | 46.6 | 38.0 |
+| 1 | one 8 um half of each input pair removed (the 8 um pair of before) | 47.1 | 29.9 | 20.9 |
+| 2 | the second half 4 um (a 12 um pair) | 55.0 | 38.2 | 29.2 |
+| 3 | the kick-cancel devices on DP/DN removed | 56.7 | 35.7 | 26.0 |
+| | (the kick-cancel devices at 2/0.5, for comparison) | 68.1 | 54.8 | 47.0 |
+
+So the common mode follows the latch's input pair: about 2 mV per um of it at 0.7 V, and the
+kick-cancel devices add some 7 mV as CKL starts to rise. The row is met with the 8 um pair, but
+that pair is what made the decision at ss_hot slow (core-extracted.md: the 16 um pair took it
+toward 2.0 ns, and the CI run still read 2.107 ns at ss_hot 0.7 V), and the kick-cancel devices
+hold the latch's reset memory down (core-latch-reset-memory.md). fia_cm_at_ckl and decision_time
+pull the input pair's width opposite ways at ss_hot; none of the three attempts was drawn, and
+the row stays missed.
