@@ -221,3 +221,22 @@ holds, and the figure no longer depends on R_CAL's spread.
 - The CAL-mode inputs now settle through about 1 kOhm each and C_M recharges through TG M and
   VINN's 1 kOhm (a few ns) when CAL mode starts, inside kt_cal's four discarded comparisons.
 - R_CAL and TG M add their noise in CAL mode only, as the sources do in normal mode.
+
+## With the input-coupling fix (CI run of da9649c)
+
+Attempt 3 is the layout's equal clock neighbours (core-input-clock-kick.md), together with the
+faster latch of core-extracted.md, on the switch of 0a5b51d. cal_vs_normal, nominal, mV (largest
+|CAL - normal|, after ones / zeros at 0, +K, -K):
+
+| corner | figure | code 0 | +K | -K |
+|---|---|---|---|---|
+| tt | 0.234 | -0.047 / -0.035 | -0.059 / 0.012 | -0.059 / -0.234 |
+| ss_cold | 0.106 | -0.012 / -0.012 | 0.070 / 0.106 | -0.070 / -0.059 |
+| ss_hot | 0.059 | 0 / 0 | 0.047 / 0.059 | -0.047 / -0.047 |
+| ff_hot | 0.270 | -0.059 / -0.059 | -0.270 / -0.246 | 0.012 / -0.012 |
+
+Met at ss_cold and ss_hot, missed at tt and ff_hot by 0.03-0.07 mV. At tt the two histories at
+-K differ by 0.18 mV, the size of the latch's memory at full trim there (input_hysteresis 0.1875
+mV), so part of the tt figure is that memory; at ff_hot the difference sits at +K under both
+histories (R_CAL 876 Ohm there, 12% under the sources' 1 kOhm). exit_transient read 0 failures
+at all four corners with its TRIM_INIT of -4.
