@@ -26,8 +26,8 @@ residual under 0.24 mV at every corner. The rows still open are listed below and
         SHORT = CAL_EN OR CAL_HOLD (kt_or2 in the macro, so CAL_EN shorts at once)
                  |
  VINP --1k--> kt_inswitch --INP--> kt_fia ----DP/DN----> kt_latch --LP/LN--> kt_srlatch --> kt_retime_ff --DEC--+
- VINN --1k--> (lvt TGs)   --INN--> (reservoir, plates      |      |            (holds)       (falling edge)     |
-                                    pre-centred on INN,  kt_trim_array  kt_trim_array            TRIP = DEC OR BLANK
+ VINN --1k--> (lvt TGs;   --INN--> (reservoir, plates      |      |            (holds)       (falling edge)     |
+              CAL via R_CAL)        pre-centred on INN,  kt_trim_array  kt_trim_array            TRIP = DEC OR BLANK
                                     outputs reset to VMID)  (LP side)    (LN side)
  kt_vmid (latch-input replica) --VMID--> kt_fia                 ^          ^
  CLK --> kt_clkbuf --> CK, CKB, CKE/CKEB (FIA window), CKP/CKPB (plate refill), CKL (latch), CKR (retiming)
