@@ -4,7 +4,7 @@ Design review
 Each finding of the design review of the plan (R1-R15), of its second reading (C1-C2) and of
 the two reviews of the core's second version (V1-V5, W1-W5) is listed with its failing case,
 its severity, the fix taken into the plan or the reason for none, and the test or run that
-covers it. Figures are from the CI run of commit da9649c with the core extracted from its
+covers it. Figures are from the CI run of commit 7d76a20 with the core extracted from its
 drawing, unless a row names another run (8bace27 is the last sign-off on the schematic).
 Severity is high where the case breaks a row of the specification, medium where it breaks a
 project row or a budget, low where it only costs time or margin.
@@ -96,7 +96,7 @@ project row or a budget, low where it only costs time or margin.
      - low
      - Trip points searched inside one transient; cost printed per bench
      - CI time and the bench table in the README
-     - answered: `make test` 2,618 s on 8 cores in the CI run of da9649c (bench-one-cycle-trials.md); cost table in the README
+     - answered: `make test` 2,522 s on 8 cores in the CI run of 7d76a20 (bench-one-cycle-trials.md); cost table in the README
    * - R14
      - Latch noise referred through the FIA's static gain
      - medium

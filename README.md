@@ -41,22 +41,23 @@ it), netlisted by the Makefile; kt_cal is `rtl/kt_cal.sv`.
 
 ## Results
 
-All figures are from the CI run of commit da9649c (`.ci/run` on a clean clone with an empty
-HOME, 25 Dec 2026): `make test` took 2,618 s on 8 cores, with the core extracted from its
-drawing (C only) and the other blocks from their schematics. Corners: tt 1.80 V 27 C, ss_cold
+All figures are from the CI run of commit 7d76a20 (`.ci/run` on a clean clone with an empty
+HOME, 25 Dec 2026, exit 0: SIGNOFF OPEN for keatrip, SIGNOFF PASS for keatrip_core): `make test`
+took 2,522 s on 8 cores, with the core extracted from its drawing (C only) and the other blocks
+from their schematics. Corners: tt 1.80 V 27 C, ss_cold
 1.62 V -40 C, ss_hot 1.62 V 125 C, ff_hot 1.98 V 125 C. The mismatch rows run 20 fixed seeds
 (trim range) or 2 (calibration) at every corner. Every trip-point search ends with four trials
 1 mV either side of the found point; where one reads the wrong way the point is not a proven
-decision and the run stops without a figure ("unproven"). That run's verdict was SIGNOFF FAIL,
-because decision_time and fia_cm_at_ckl missed at ss_hot and were not yet in its pending list;
-they are now, and trim_spread, which it met, is out of it.
+decision and the run stops without a figure ("unproven"). The CI run of da9649c before it gave
+the same figures (but for trim_step at ff_hot 0.7 V, whose bracket was widened in between) and
+SIGNOFF FAIL, because decision_time and fia_cm_at_ckl were not yet in its pending list.
 
 | specification row | limit | worst (where) | other figures | bench | state |
 |---|---|---|---|---|---|
 | trim range up | >= 20 mV | 9 of 80 runs unproven at full trim | proven: 23.74 (tt) to 41.34 mV; ss_cold 24.18 least | trim_range | pending |
 | trim range down | >= 20 mV | the same 9 runs unproven | proven: 23.35 (ss_cold) to 42.32 mV | trim_range | pending |
 | trim covers offset | >= 0 mV | the same 9 runs unproven | 13.84 mV least where proven | trim_range | pending |
-| trim step | <= 0.8 mV | 0.984 mV (ss_hot 0.7 V, ff_hot 1.1 V) | 0.30-0.48 elsewhere; tt 0.7 V unproven, ff_hot 0.7 V railed (bracket widened since) | trim_step | pending |
+| trim step | <= 0.8 mV | 0.984 mV (ss_hot 0.7 V, ff_hot 1.1 V) | 0.30-0.48 elsewhere; tt 0.7 V and ff_hot 0.7 V unproven | trim_step | pending |
 | decision time | <= 2.0 ns | 2.107 ns (ss_hot 0.7 V) | 2.001-2.048 ss_hot, 1.83-1.97 ss_cold, 1.49-1.51 tt, 1.32-1.36 ff_hot | decision | pending |
 | input-referred noise | <= 1.2 mV rms | 0.723 mV (ff_hot 0.7 V) | 0.31-0.54 elsewhere | noise | met |
 | residual offset, transistors | <= 1.5 mV | 0.237 mV (tt 0.7 V, ss_hot 1.1 V) | 0.008-0.221 | calibrate | met |
@@ -92,8 +93,7 @@ input tracks are now traded so that each input has one clock of each complementa
 it); and the CAL path now reaches VINN through its own R_CAL, so that CAL mode sees the
 sources' impedance.
 
-Cost of the benches (R13): the CI run above took 2,618 s for `make test`, the models sign-off
-2,559 s of it, at 0.4-1.8 s per simulated cycle on the extracted core (each run's start-up included). Searches whose trip point
+Cost of the benches (R13): the CI run above took 2,522 s for `make test` (2,618 s for da9649c), at 0.4-1.8 s per simulated cycle on the extracted core (each run's start-up included). Searches whose trip point
 lies near a known one take narrower brackets at the same 0.0153 mV resolution, proofs after a
 history no longer repeat it, the two VMID ramps run apart, calibrate reads its searches one
 cycle a trial, warm-up is four cycles, and the project's tests and the drawn core's checks run

@@ -85,3 +85,5 @@ The CI run of commit da9649c (clean clone, empty HOME, the merged circuit with t
 latch, the matched CAL path and the input-coupling fix) took 2,618 s for `make test`, 2,559 s
 of it the models sign-off, with most slow-corner runs now proven and so longer: under the 50
 minutes by about six. trim_range's 80 runs took 11 minutes, calibrate's 16 about 16.
+The CI run of 7d76a20 (the same circuit, trim_step's boundary bracket widened) took 2,522 s and
+ended SIGNOFF OPEN for keatrip and SIGNOFF PASS for keatrip_core, exit 0.
