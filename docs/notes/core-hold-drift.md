@@ -39,6 +39,9 @@ benches of the commit that adds them).
 |---|---|---|---|
 | 0 | (the drawn core, commit 99248eb) | CI run of 99248eb, hold_drift tt, samples 1-4 | sample 3 (code -4) 2.49 mV at 125 C, 1.62 V, VINN 0.7 V; samples 1, 2 and 4 unproven at 125 C, 1.62 V, VINN 0.7 V |
 | 1 | the input buses' clock coupling made symmetric (core-input-clock-kick.md): the held code no longer cancels a 4 mV offset that comes from clock kick through the source resistance and so moves with temperature and supply | `signoff sim` hold_drift tt, samples 1-4, commit 87f7c7e | sample 2 (code -1) 1.24 mV, sample 3 (code 6) 1.88 mV at 125 C, 1.98 V, VINN 0.7 V, sample 4 (code -2) 0.95 mV; sample 1 unproven at 125 C, 1.62 V, VINN 0.7 V |
+| - | (the CI run of 7d76a20: faster latch, matched CAL path, input-coupling fix) | CI run, hold_drift tt, samples 1-4 | 2.61 (code -9), 2.98 (-12), 1.24 (-6), 4.99 mV (-16) |
+| 2 | CKL earlier: kt_clkbuf's delay devices L 0.7 -> 0.5 (in a copy's netlist of 7d76a20's circuit) | `signoff sim` hold_drift tt, samples 1-4 | 1.55 (code -5), 1.75 (-8), 1.53 (-6), 3.43 mV (-11): with less gain at CKL each code weighs more, fewer codes are held and the drift falls with them; not kept: L 0.5 was the delay before the one that proved trim_range at ss_cold (core-extracted.md, attempt 3), and an earlier CKL left trim_range's search at +K unproven at tt (core-extracted.md) |
+| 3 | CKL later: the same devices L 0.7 -> 1.0 (copy) | the same | 4.99 (code -13), 5.62 (-16), 2.49 (-7), 9.68 mV (-22): worse; not kept |
 
 The trip points of this bench fall on steps of about 0.31 mV (0.0098, 0.30, 0.62, 0.95, 1.24,
 1.88 mV), far coarser than the search's 0.0195 mV: its last steps read one way whatever the
