@@ -113,3 +113,20 @@ hold_drift.
 - **The wiring itself** is as before (LP/LN 51 fF, DP/DN 24 fF); a lower DP/DN load (the resets
   beside the input rows) was not tried here. Lowering LP/LN's fixed load would give back range
   and decision time together.
+
+## The merged circuit in the CI run of 7d76a20
+
+With the matched CAL path (core-cal-vs-normal.md) and the input-coupling fix
+(core-input-clock-kick.md) merged onto b35270a, the whole sign-off read:
+
+- **Full-trim proofs.** 9 of trim_range's 80 runs stop at a proof trial at +K or -K (tt 2,
+  ss_cold 2, ss_hot 2, ff_hot 3), and trim_step at tt 0.7 V (code 62) and ff_hot 0.7 V (code
+  -126): the memory left at full trim, the same that input_hysteresis reads (0.406 mV at
+  ss_hot, 0.1875 tt, at +/-K). Every proven range is met, 23.35 mV least. Its cause is not
+  traced.
+- **Decision at ss_hot.** 2.107 / 2.001 / 2.048 ns at VINN 0.7 / 0.9 / 1.1 V against 1.998 /
+  1.936 / 1.949 ns on b35270a alone; which of the two merged changes costs the 0.06-0.11 ns was
+  not separated by a run.
+- **DP/DN common mode at CKL** 63.4 mV at ss_hot, from the 16 um input pair
+  (core-fia-cm-at-ckl.md), so the input pair's width now sets two rows against each other.
+- **Supply** 211.8 uA at tt (212.0 on b35270a).
