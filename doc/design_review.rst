@@ -181,3 +181,9 @@ project row or a budget, low where it only costs time or margin.
      - Relations restated; rows give way in a fixed order
      - trim budget table; rows of the specification
      - open: S = 2.41 (met), sigma 4.1-4.5 mV; step 0.984 mV and supply 211.8 uA miss
+   * - D1
+     - README gave the 0.24 mV residual as holding at every corner
+     - low
+     - Narrowed to the sixteen calibrate runs; a code one step from the best can be accepted
+     - calibrate
+     - answered in the README
