@@ -17,10 +17,10 @@ netgen LVS, and every bench simulates it extracted. The drawn wiring first left 
 corners' decisions unproven and put a 4 mV offset on the inputs that the calibration could not
 see; a faster latch, the coarse trim element's off-state gate widened, the input buses' clock
 coupling made equal and a CAL path matched to the sources' impedance bring the calibration
-residual under 0.24 mV in each of the sixteen calibrate runs (two seeds, VINN 0.7 and 1.1 V, four
-corners, one calibration each). This is no bound: where the input noise is larger than a trim
-step, the search can accept a code one step from the best. The rows still open are listed below
-and in `signoff/pending`.
+residual under 0.24 mV in each of the sixteen calibrate runs of the CI run of 7d76a20 (two seeds,
+VINN 0.7 and 1.1 V, four corners, one calibration each). This is no bound: where the input noise
+is larger than a trim step, the search can accept a code one step from the best. The rows still
+open are listed below and in `signoff/pending`.
 
 ## Block diagram
 
